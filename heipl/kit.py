@@ -1,0 +1,56 @@
+"""The SKY130 kit seen from the project: corners from the locked limits and a model header for
+ngspice runs made outside signoff (tables, `make lock` at an N that has no bench of its own).
+
+Inside signoff, benches read $SIGNOFF_HEADER instead; this module only writes the same kind of
+header (the kit's combined models for the corner's process, resistors and capacitors, the
+temperature and the supply) for runs signoff does not make.
+"""
+from __future__ import annotations
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "heipl.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+
+def corners() -> dict[str, dict]:
+    """The corners of the specification's limits, by name."""
+    with open(LIMITS, "rb") as fh:
+        data = tomllib.load(fh)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def header(corner: str) -> str:
+    """Model header for one corner: process, resistor and capacitor corners, temperature, vdd."""
+    c = corners()[corner]
+    proc = c["process"]
+    rc = {"res": c.get("res", "nom"), "cap": c.get("cap", "nom")}
+    res_tag = {"nom": "typical", "high": "high", "low": "low"}
+    rescap = f"res_{res_tag[rc['res']]}__cap_{res_tag[rc['cap']]}"
+    lines = [
+        f"* {corner}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {COMBINED}/continuous/parameters_fet_{proc}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{rc['res']}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{rc['cap']}.spice",
+    ]
+    for part in ("models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f".include {COMBINED}/continuous/{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{proc}.spice",
+        f".include {COMBINED}/corners/{proc}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"

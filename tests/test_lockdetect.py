@@ -1,0 +1,71 @@
+"""The lock detector on waveforms the project writes (tests/cases/lock_*.csv, from make_cases.py).
+
+Each case's expected lock time follows from how its edges were placed, not from the detector."""
+from __future__ import annotations
+
+import csv
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from heipl import lockdetect
+
+CASES = Path(__file__).resolve().parent / "cases"
+SPEC = {c["name"]: c for c in json.loads((CASES / "lock_cases.json").read_text())}
+
+
+def load(name: str) -> dict[str, np.ndarray]:
+    sig: dict[str, list[tuple[float, float]]] = {}
+    with open(CASES / f"lock_{name}.csv") as fh:
+        rows = csv.DictReader(line for line in fh if not line.startswith("#"))
+        for r in rows:
+            sig.setdefault(r["signal"], []).append((float(r["t_s"]), float(r["v"])))
+    return {k: np.array(v) for k, v in sig.items()}
+
+
+def run(name: str) -> lockdetect.LockResult:
+    c = SPEC[name]
+    w = load(name)
+    edges = {k: lockdetect.rising_crossings(v[:, 0], v[:, 1], 0.9) for k, v in w.items()}
+    return lockdetect.detect(edges["ref"], edges["fb"], edges["clk_out"], c["n"], c["f_ref"],
+                             c["t_enable"])
+
+
+@pytest.mark.parametrize("name", sorted(SPEC))
+def test_lock_time(name):
+    res = run(name)
+    want = SPEC[name]["lock_time"]
+    if want is None:
+        assert not res.locked, f"{name}: reported lock at {res.lock_time}"
+    else:
+        assert res.locked, f"{name}: no lock reported ({res.tail_good} good cycles at the end)"
+        assert res.lock_time == pytest.approx(want, abs=1e-12)
+
+
+def test_wrong_clk_is_a_frequency_miss():
+    """fb is locked in period and phase; only clk_out's own frequency shows the 2x error."""
+    res = run("wrong_clk")
+    tail = res.cycles[-20:]
+    assert all(c.phase_ok and c.period_ok for c in tail)
+    assert not any(c.freq_ok for c in tail)
+    assert tail[-1].f_out == pytest.approx(150e6, rel=1e-3)
+
+
+def test_slips_pair_nearest_edge():
+    """After 30 slow cycles the locked fb edges are paired with reference edges 7 ahead of index."""
+    res = run("slips")
+    assert abs(res.cycles[-1].phase_error) < 20e-12
+    assert res.spo == pytest.approx(-10e-12, abs=1e-12)
+
+
+def test_crossings_interpolate():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.8, 1.8, 0.0])
+    assert lockdetect.rising_crossings(t, v, 0.9) == pytest.approx([0.5])
+
+
+def test_no_fb_edges_is_no_lock():
+    res = lockdetect.detect([20e-9, 40e-9], [], [], 6, 50e6, 30e-9)
+    assert not res.locked and res.cycles == []

@@ -26,7 +26,7 @@ $(BUILD)/.deps: requirements.txt
 tables: deps
 	$(PYTHON) -m heipl.tables $(BUILD)/tables
 
-divider: $(DIVIDER_SO)
+divider: divider-cosim
 
 lock: deps divider
 	$(PYTHON) -m heipl.lockbench --corner $(CORNER) --n $(N)

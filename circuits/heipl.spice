@@ -8,7 +8,7 @@ xbias ibias en ib_cp ib_v2i vdd vss bias
 xpfd  ref fb en up upb dn dnb vdd vss pfd
 * opa_out and pgate are joined here (the op-amp bench breaks this joint with its Tian probe)
 xcp   up upb dn dnb icp0 icp1 icp2 en ib_cp vctrl pgate pgate vdd vss cp
-xlpf  vctrl en vss lpf
+xlpf  vctrl en vdd vss lpf
 xv2i  vctrl ib_v2i en vbp vbn vdd vss v2i
 xvco  vbp vbn en ring vdd vss vco
 xbuf  ring clk_out vdd vss buf

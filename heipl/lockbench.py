@@ -131,7 +131,7 @@ def main() -> int:
     f_ref = args.fref or F_OUT / args.n
 
     if args.corner:
-        workdir = Path(args.workdir or ROOT / "build" / "lock" / f"{args.corner}_n{args.n}")
+        workdir = Path(args.workdir or ROOT / "build" / "lock" / f"{args.corner}_n{args.n}").resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / "header.spice").write_text(kit.header(args.corner))
         header = workdir / "header.spice"

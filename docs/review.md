@@ -1,0 +1,26 @@
+# HEIPL review table
+
+For each finding of the design review of the plan (HEIPL design review, DR-1 to DR-11) and each
+case of the second review of the plan, the test or run that shows it and where it stands.
+"Run" means a bench of signoff/heipl.toml in the CI run that the README's table comes from,
+unless another command is named.
+
+## Design review of the plan
+
+| id | finding | test or run that shows it | where it stands |
+|---|---|---|---|
+| DR-1 | replica loop turns the up current off at vctrl = 0 | `cp` prints iup_0v_ua and iup_0v25_ua at every corner; `lock` starts from vctrl = 0 | STATUS_DR1 |
+| DR-2 | no single op-amp input pair covers the window at ss | `cp` sweeps 0.5…VDD−0.5 V in 50 mV steps at every corner; `opamp` in 0.1 V steps | STATUS_DR2 |
+| DR-3 | the V2I's threshold eats the window at ss | `vco` rows at −40, 27 and 125 °C at every corner; the V2I pole from benches/v2i_ac.sp | STATUS_DR3 |
+| DR-4 | bridge levels, enable on a reference edge, edges paired by index | bridges in the divider's netlist at vdd/2, out_high = vdd, 10 ps; `en` at 30 ns mid-period in `lock`; pytest `slips` case of the lock detector; `lock` at ff | STATUS_DR4 |
+| DR-5 | the divider is timed only to 330 MHz while the ring runs faster | `vco` prints f_vdd_mhz, held to 500 MHz by the project's row `vco_ceiling`; `divider_flow` at 500 MHz | STATUS_DR5 |
+| DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst | STATUS_DR6 |
+| DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | STATUS_DR7 |
+| DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | STATUS_DR8 |
+| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps); `spur` on the model | STATUS_DR9 |
+| DR-10 | the planned model fault would not fail the loop-PM row | fault: C2 five times too large, fails `loop_phase_margin` | STATUS_DR10 |
+| DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | STATUS_DR11 |
+
+## Second review of the plan
+
+SECOND_REVIEW

@@ -7,9 +7,15 @@
 * a weak unstarved assist inverter in parallel and a MIM load. The assist removes the
 * dead band in which both starving devices are saturated and the stage has no gain: without
 * it a ring with strong switches stops at ff, 125 C, 1.98 V and 10-20 uA (design note).
-* Frequency, scratch runs with ideal 1:1 bias (MHz at 10/20/40/60/90 uA):
-*   tt 27 C 1.8 V: 95 162 289 401 542; ss -40 C 1.62 V: 90 147 248 335 448;
-*   ff 125 C 1.98 V: 81 128 236 354 529.
+* Both PMOS of each stage are pfet_01v8_lvt (design note): with pfet_01v8 (|Vth| ~1.1 V at
+* ss, -40 C) the 1.62 V stage was PMOS-limited and gave 4.5 MHz/uA at ss against 5.6 at ff
+* at 80 uA, which no fixed clamp could serve (ss needs ~80 uA for 330 MHz, ff must stay
+* under ~90 uA for 500). With the low-Vt starving and switch PMOS the curve is nearly the
+* same at every corner.
+* Frequency, scratch runs with ideal bias into 1:1 diodes (MHz at 20/40/60/80/100 uA):
+*   tt 27 C 1.8 V: 111 194 273 346 413; ss -40 C 1.62 V: 111 192 262 324 379;
+*   ss 125 C: 106 189 260 320 372; ff -40 C 1.98 V: 123 200 276 351 425;
+*   ff 125 C: 118 187 254 324 392.
 .subckt vco vbp vbn en ring vdd vss
 * inverted enable for the n2 hold device; minimum inverter, static
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -31,12 +37,15 @@ xd2p d2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94
 .ends vco
 
 .subckt vco_stage in out vbp vbn en vdd vss
-* starving PMOS: same size as v2i's vbp diode (1:1); L=0.35 keeps ro and matching at
-* 10-90 uA (pfet_01v8 L=0.35, vsg 1.2 V: 6.2 uA/um, scratch op sweep, tt)
-xps sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* switches: strong enough that ss, -40 C, 1.62 V is not switch-limited up to ~90 uA
-* (PMOS twice the NMOS width for equal rise and fall)
-xpw out in sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* starving PMOS: same size and type as v2i's vbp diode (1:1), pfet_01v8_lvt W=20 L=0.35
+* (scratch op run: vsg 0.67 V at 80 uA at ss, -40 C for W=40, so the sp node keeps ~0.8 V
+* of headroom at 1.62 V). Its output resistance is low at L=0.35, but the ring's curve above
+* is measured with it; an L=1 starving PMOS was tried and spread ss/ff by 22 % at 80 uA
+xps sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* switches: the PMOS is pfet_01v8_lvt (its shortest bin is L=0.35), W=6 so that ss, -40 C,
+* 1.62 V is not switch-limited up to ~100 uA; with only the starving PMOS low-Vt the ring
+* was still slower at ss (370 MHz against 583 at ff, 100 uA), so the switch sets the tracking
+xpw out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnw out in se vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * enable in series, twice the switch width: a small drop at 90 uA
 xne se en sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -45,3 +45,32 @@ Figures name the run that made them.
 - **lpf needs a supply port.** Discharge NMOS that conduct while en is low need an inverted
   enable, and an inverter needs vdd; the architecture's `lpf vctrl en vss` became
   `lpf vctrl en vdd vss` (a PMOS pull-down driven by en would stop a threshold above 0 V).
+
+## Charge pump, its op-amp and the bias
+
+- **DC sweeps unusable under signoff's ngspice settings** (ngbehavior=hsa): the high-gain replica
+  loop restarted with gmin stepping at every `.dc` or `op` point, 2.3 min a corner. Fix: the
+  `cp` bench is a staircase transient, each current read at the end of its step.
+- **Op-amp loop with a 31° margin.** The replica node is a second integrator, and the Miller
+  zero (Cc 2 pF, Rz 46 kΩ) sat at 1.7 MHz, above the 1.2 MHz crossover. Fix: Rz 200 kΩ and
+  Cc 4 pF put the zero at 0.2 MHz; a shorter second-stage input device keeps the Rz·C pole high.
+- **0.35 % systematic mismatch at ff, 125 °C** from off-state leakage: pfet_01v8 at L = 0.15
+  leaks about 40 nA/µm there, and the disabled units' enable switches leaked through their
+  trim devices into vctrl. Fix: L = 0.35 enable switches, 0.25 steering pfets. pfet_01v8_lvt is
+  nearly depletion-mode at ff, 125 °C, so it is used only for sources and inputs, never as a
+  switch.
+- **Mismatch run failed, 9 of 30 samples over 3 % (worst 9.7 %).** The bench compared the up
+  current of one pump instance with the down current of another, and pfet_01v8_lvt's matching
+  (10.9 mV·µm) gave about 1.7 % a unit at 27 µm². Fix: one instance with both switches on
+  gives Iup − Idn of one pump; fixed sources W = 24, L = 8, down sources L = 8, a larger trim
+  device and a two-unit replica: worst sample 1.12 % (30-sample run at tt, helper run).
+- **The loop locked in frequency with a 700 ps static phase error** (first whole-circuit run at
+  tt: `make lock`; error still 683 ps at 4 µs). The idle up sources were steered into a 0.7 V
+  diode and the idle down sources took from vdd (their drains at vdd − Vtn), so each switching
+  event shared the drains' charge with vctrl: about 28 fC a reference cycle, which the loop
+  cancelled with 700 ps of extra up current. Fix: idle current is steered through a
+  transmission gate like the output one into the replica node, which the op-amp holds at
+  vctrl. The idle units' trim devices then join the op-amp's loop, whose gain grew fivefold at
+  code 0 (crossover 9.4 MHz, margin 42°, `opamp` bench at tt); C_rep went from 3 to 12 pF
+  (margin 67° worst at tt). A held up-only state now drains the replica node, so the `cp`
+  bench reads the code current from a short up pulse out of the idle state.

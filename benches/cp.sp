@@ -5,19 +5,14 @@
 * 10 uA sink on ib_cp standing in for the bias block, and its output held by the source vo through
 * its own 0 V ammeter; static switch levels:
 *   XP  up = 1 and dn = 1: its output current is Iup - Idn of one pump;
-*   XU  up only, held: the DR-1 currents (a long up pulse, as from vctrl = 0 at start-up);
-*   XQ  up pulsed for 18 ns at the end of each window step, from the idle state: Iup for the
-*       mean in the figure's denominator (idle units steer their current into the replica node,
-*       which the op-amp holds at vctrl; a held up-only state drains that node through the idle
-*       down sources and the op-amp then opens the trim devices fully, which no locked pump
-*       sees; a short pulse reads the current with pgate where the idle loop put it);
+*   XU  up only: Iup, for the mean in the figure's denominator and for the DR-1 currents;
 *   XL  both off: leakage.
 * The matching is taken inside one instance (XP), not between an up-only and a down-only copy:
 * in the mismatch run each instance draws its own mismatch (its own replica, op-amp and bias
 * mirrors), so two copies would give the spread between two pumps. Each source sees the same
 * drain voltage (vctrl, through its switch) with up and dn both on as with one of them on, so
 * Iup - Idn is the one that up-only and down-only states would give. The mean (Iup + Idn)/2 =
-* Iup - (Iup - Idn)/2 takes Iup from XQ; the spread between instances (~2 %) moves only the
+* Iup - (Iup - Idn)/2 takes Iup from XU; the spread between instances (~2 %) moves only the
 * denominator, i.e. the figure by ~2 % of itself.
 * vo is a staircase, not a .dc sweep: with signoff's ngspice settings (ngbehavior=hsa) every .dc or
 * alter/op point of this high-gain loop restarts with gmin stepping (2.3 min a corner), while a
@@ -72,12 +67,6 @@ ip ibp 0 10u
 XU hi lo lo hi lo lo hi hi ibu vou opu opu vdd 0 cp
 vmu vo vou 0
 iu ibu 0 10u
-* up pulsed: 18 ns (1 ns edges) ending 11 ns after each read time (read 10 ns into the pulse)
-vuq upq 0 pulse(0 {vdd} 3.969u 1n 1n 18n 3u)
-vuqb upbq 0 pulse({vdd} 0 3.969u 1n 1n 18n 3u)
-XQ upq upbq lo hi lo lo hi hi ibq voq opq opq vdd 0 cp
-vmq vo voq 0
-iq ibq 0 10u
 * both off: up=0 upb=1 dn=0 dnb=1
 XL lo hi lo hi lo lo hi hi ibl vol opl opl vdd 0 cp
 vml vo vol 0
@@ -88,13 +77,12 @@ il ibl 0 10u
 .control
 set num_threads=1
 run
-linearize v(vdd) v(vo) i(vmp) i(vmu) i(vmq) i(vml)
+linearize v(vdd) v(vo) i(vmp) i(vmu) i(vml)
 * window point k (k = 0 at VDD-0.5 V) is read at index 199 (k = 0) or 349 + 150*(k-1)
 * of the 20 ns grid, 20 ns before its step ends; 0.25 V at 4199, 0 V at 4399
 let nw = 25
 let inet = vector(nw)
 let iu = vector(nw)
-let iq = vector(nw)
 let il = vector(nw)
 let vw = vector(nw)
 let k = 0
@@ -105,7 +93,6 @@ while k lt nw
   end
   let inet[k] = -i(vmp)[j]
   let iu[k] = -i(vmu)[j]
-  let iq[k] = -i(vmq)[j]
   let il[k] = abs(i(vml)[j])
   let vw[k] = v(vo)[j]
   let k = k + 1
@@ -113,7 +100,7 @@ end
 * the window points must be where they were meant to be: VDD-0.5 first, 0.5 last
 let vtop = v(vdd)[0] - 0.5
 let okw = (abs(vw[0] - vtop) lt 1e-3) and (abs(vw[nw - 1] - 0.5) lt 1e-3)
-let imean = iq - inet / 2
+let imean = iu - inet / 2
 let err = abs(inet) / imean * 100
 let mism = vecmax(err)
 let lk = vecmax(il) * 1e9
@@ -123,7 +110,7 @@ let v025 = v(vo)[4199]
 let i0 = -i(vmu)[4399] * 1e6
 let v0 = v(vo)[4399]
 let okl = (abs(v025 - 0.25) lt 1e-3) and (abs(v0) lt 1e-3)
-print vw inet iu iq err il
+print vw inet iu err il
 if okw
   echo "mismatch_pct = $&mism"
   echo "icp_ua = $&imid"

@@ -8,7 +8,7 @@
 * when there is no dead zone. 50 MHz clocks with 50 ps edges (the divider's bridge ramps are
 * <= 60 ps), en rising at 20 ns in the middle of the clocks' low phase; the clocks already
 * run while en is low, and dis_max_mv is the highest up/dn level seen then (must stay ~0).
-* Each output carries 15 fF, the pump's switch gates. Figures come from the third cycle
+* Each output carries 250 fF, the pump's switch gates (8 units). Figures come from the third cycle
 * after en (60-80 ns); power is averaged over two whole cycles (45-85 ns), from the pfd's
 * own supply only (the clock sources' input charge belongs to the blocks that drive them).
 *
@@ -29,28 +29,28 @@ ven en 0 pwl(0 0 20n 0 20.05n {vdd})
 vr0 ref0 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 vf0 fb0 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 x0 ref0 fb0 en up0 upb0 dn0 dnb0 vdd 0 pfd
-c0u up0 0 15f
-c0ub upb0 0 15f
-c0d dn0 0 15f
-c0db dnb0 0 15f
+c0u up0 0 250f
+c0ub upb0 0 250f
+c0d dn0 0 250f
+c0db dnb0 0 250f
 
 * copy p: ref leads by 50 ps
 vrp refp 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 vfp fbp 0 pulse(0 {vdd} {5n+step} {tr} {tr} {per/2-tr} {per})
 xp refp fbp en upp upbp dnp dnbp vddp 0 pfd
-cpu upp 0 15f
-cpub upbp 0 15f
-cpd dnp 0 15f
-cpdb dnbp 0 15f
+cpu upp 0 250f
+cpub upbp 0 250f
+cpd dnp 0 250f
+cpdb dnbp 0 250f
 
 * copy m: fb leads by 50 ps
 vrm refm 0 pulse(0 {vdd} {5n+step} {tr} {tr} {per/2-tr} {per})
 vfm fbm 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 xm refm fbm en upm upbm dnm dnbm vddm 0 pfd
-cmu upm 0 15f
-cmub upbm 0 15f
-cmd dnm 0 15f
-cmdb dnbm 0 15f
+cmu upm 0 250f
+cmub upbm 0 250f
+cmd dnm 0 250f
+cmdb dnbm 0 250f
 
 .tran 0.5p 90n 0 2p
 

@@ -7,8 +7,9 @@
 *               up-trim devices down when the replica node sits above vctrl
 *         vbp   PMOS bias line of cp (pfet_01v8_lvt W=28 L=8 diode carries 10 uA)
 *         vbn   NMOS bias line of cp (nfet_01v8 W=8 L=8 diode carries 10 uA)
+*         en    low: the second stage is off and out is left to cp's preset (the first stage
+*               stays biased, ~6 uA, so the amplifier starts at once when en rises)
 *         vdd vss
-* With cp's en low, vbp is pulled to vdd and vbn to vss: every branch here is off.
 *
 * Input range 0.3 V ... VDD-0.4 V at ss, -40 C, 1.62 V (DR-2): the nfet_01v8_lvt pair works from
 * about 0.65 V up, the pfet_01v8_lvt pair from 0 V to about 0.8 V; the folded cascode sums both.
@@ -19,7 +20,7 @@
 * Currents: tails 1 uA each, folding sources 1.5 uA each, cascode bias legs 1 uA each,
 * second stage 7.5 uA: about 14 uA in all.
 
-.subckt cp_opamp inp inn out vbp vbn vdd vss
+.subckt cp_opamp inp inn out vbp vbn en vdd vss
 
 * ---- input pairs (the inn devices feed the mirror's reference side) ----
 * nfet_01v8_lvt W=4 L=1 at 0.5 uA: weak inversion (tt table L=1, vgs~0.45 V: gm/ID ~24), low Vgs so the
@@ -60,9 +61,15 @@ XMPB2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=
 * ---- second stage ----
 * NMOS common source: 5x XMN3 (W=2.5 L=1) at 5x its current (7.5 uA), so o1b rests near o1a;
 * gate ~25 fF, so the pole Rz*C(o1b) stays above 12 MHz; gm2 ~120 uS puts the output pole near 60 MHz
-XMN7 out o1b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN7 out o1b s7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * PMOS load 7.5 uA: W=21 L=8 of the diode's 28/8
-XMP7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=8 ad=6.09 as=6.09 pd=42.6 ps=42.6
+XMP7 out vbp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=8 ad=6.09 as=6.09 pd=42.6 ps=42.6
+
+* second-stage enable switches, wide enough to drop a few mV at 7.5 uA (en and its inverse)
+XMN8 s7 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8 s8 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- Miller compensation with nulling resistor ----
 * Rz 200 kOhm (res_high_po 0.35 um, ~320 Ohm/sq: 625 squares) sets the flat gain gm1*Rz ~4 near the

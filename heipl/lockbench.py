@@ -34,7 +34,7 @@ T_STOP = 4.0e-6
 F_OUT = 300e6
 CODE = 4                         # pump code 4 = 40 uA
 CELLS = ["bias", "pfd", "cp", "lpf", "v2i", "vco", "buf"]
-CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice"]}
+CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice", "cp_buf.spice"]}
 
 
 def divider_so() -> Path:
@@ -44,7 +44,8 @@ def divider_so() -> Path:
     return so
 
 
-def deck(header: str, netlist: str, vdd: float, n: int, f_ref: float, t_stop: float) -> str:
+def deck(header: str, netlist: str, vdd: float, n: int, f_ref: float, t_stop: float,
+         extra_save: str = "") -> str:
     t_ref = 1.0 / f_ref
     # first reference edge such that enable lands mid-period (review DR-4)
     td = (T_EN + t_ref / 2) % t_ref
@@ -77,9 +78,9 @@ cload clk_out 0 200f
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(xdut.fb) v(clk_out) i(vsup) v(xdut.vctrl)
+save v(ref) v(xdut.fb) v(clk_out) i(vsup) v(xdut.vctrl) {extra_save}
 tran 10p {t_stop:.6e} 0 50p
-write lock.raw v(ref) v(xdut.fb) v(clk_out) i(vsup) v(xdut.vctrl)
+write lock.raw v(ref) v(xdut.fb) v(clk_out) i(vsup) v(xdut.vctrl) {extra_save}
 quit
 .endc
 .end
@@ -127,6 +128,7 @@ def main() -> int:
     ap.add_argument("--corner", default=None, help="standalone run at a corner of the limits")
     ap.add_argument("--tstop", type=float, default=T_STOP)
     ap.add_argument("--workdir", default=None)
+    ap.add_argument("--save", default="", help="more vectors to save, e.g. 'v(xdut.pgate)'")
     args = ap.parse_args()
     f_ref = args.fref or F_OUT / args.n
 
@@ -152,7 +154,7 @@ def main() -> int:
         link.unlink()
     link.symlink_to(so)
     deckfile = workdir / "lock.sp"
-    deckfile.write_text(deck(str(header), str(netlist), vdd, args.n, f_ref, args.tstop))
+    deckfile.write_text(deck(str(header), str(netlist), vdd, args.n, f_ref, args.tstop, args.save))
     run = subprocess.run(["ngspice", "-b", "-o", "lock.log", "lock.sp"], cwd=workdir)
     raw = workdir / "lock.raw"
     if run.returncode != 0 or not raw.exists():

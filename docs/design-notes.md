@@ -42,6 +42,18 @@ Figures name the run that made them.
   (ff) to 0.60 V (ss), which with the ring's own spread needed Kvco above 500 MHz/V. Fix: a
   degenerated lvt differential pair against 0.47·VDD whose tail is also the current clamp
   (review DR-3 and DR-5): the turn-on follows the reference, not the threshold.
+- **The first cut missed the VCO's top end at ss** (279 MHz at VDD − 0.5 V, −40 °C, against
+  330). Its pin mirror was out of headroom: pfet_01v8's |Vth| is about 1.1 V at ss, −40 °C, so at
+  1.62 V the pin node sat at 0.45 V, the input device and its tail went into triode, and the ring
+  got 60 of the 78 µA clamp. Fix: a pfet_01v8_lvt pin mirror at L = 1 (pin near 0.75 V).
+- **The ring's MHz per µA differed by corner** (357 against 446 MHz at 80 µA, ss against ff): with
+  standard PMOS the stage is PMOS-limited at 1.62 V; making only the starving PMOS lvt made the
+  spread worse. Fix: starving and switch PMOS both lvt: 324 against 324 MHz at 80 µA, so one
+  fixed clamp serves ss and ff (`vco` bench, helper runs at the three corners).
+- **lvt PMOS at L = 0.35 is no copy mirror:** its output resistance is so low that a 20 µA copy
+  gave 16–37 µA over 1 V of drain. Fix: lvt mirrors at L = 1, and vbp is made from vbn by an
+  nfet copy. Tried and rejected: L = 2 tails (ss, −40 °C lost headroom: f(VDD) fell to 283 MHz);
+  an L = 1 starving PMOS (ss and ff 22 % apart).
 - **lpf needs a supply port.** Discharge NMOS that conduct while en is low need an inverted
   enable, and an inverter needs vdd; the architecture's `lpf vctrl en vss` became
   `lpf vctrl en vdd vss` (a PMOS pull-down driven by en would stop a threshold above 0 V).
@@ -65,12 +77,30 @@ Figures name the run that made them.
   gives Iup − Idn of one pump; fixed sources W = 24, L = 8, down sources L = 8, a larger trim
   device and a two-unit replica: worst sample 1.12 % (30-sample run at tt, helper run).
 - **The loop locked in frequency with a 700 ps static phase error** (first whole-circuit run at
-  tt: `make lock`; error still 683 ps at 4 µs). The idle up sources were steered into a 0.7 V
-  diode and the idle down sources took from vdd (their drains at vdd − Vtn), so each switching
-  event shared the drains' charge with vctrl: about 28 fC a reference cycle, which the loop
-  cancelled with 700 ps of extra up current. Fix: idle current is steered through a
-  transmission gate like the output one into the replica node, which the op-amp holds at
-  vctrl. The idle units' trim devices then join the op-amp's loop, whose gain grew fivefold at
-  code 0 (crossover 9.4 MHz, margin 42°, `opamp` bench at tt); C_rep went from 3 to 12 pF
-  (margin 67° worst at tt). A held up-only state now drains the replica node, so the `cp`
-  bench reads the code current from a short up pulse out of the idle state.
+  tt, `python3 -m heipl.lockbench --corner tt_1v80_27`; the error was still 683 ps at 4 µs). The
+  idle up sources were steered into a 0.7 V diode and the idle down sources took from vdd (their
+  drains at vdd − Vtn), so each switching event shared the drains' charge with vctrl: about
+  28 fC a reference cycle, which the loop cancelled with 700 ps of extra up current.
+- **First fix, dumping into the replica node, failed: 3.6 ns of phase error** (same run). The
+  idle units' trim devices joined the op-amp's loop, whose gain then grew fivefold at code 0
+  (crossover 9.4 MHz, margin 42°, `opamp` bench at tt; C_rep 12 pF restored 67°). Worse, the
+  op-amp slews at about 0.25 V/µs from pgate = VDD, and during acquisition the long up pulses
+  drained the replica node through the idle down sources to 0.18 V while vctrl was at 0.87 V;
+  every up pulse then started with a 66 mV drop of vctrl (the drains' charge), and the loop sat
+  at 3.6 ns of error (saved nodes of a 2.2 µs lock run).
+- **Fix: a dump node held at vctrl by its own follower** (cp_buf, a five-transistor lvt-input
+  stage on 20 µA, with 1 pF on the node), as in the pump of the published synthesizer's
+  reference (Lee et al.). The replica loop is the first cut's again (C_rep 3 pF). With ideal
+  reference and feedback edges in phase, the pump, filter and PFD net −1.25 fC a cycle (tt,
+  about 30 ps of phase offset at 40 µA), against −28 fC and −80 fC before.
+- **Still −150 ps and drifting at 4 µs** (tt lock run with the follower). The op-amp's output
+  was forced to VDD while en was low and then slewed at about 0.35 V/µs (the slew its
+  compensation fixes: slew = I/Cc with the zero Rz·Cc and the crossover gm1·Rz both set for
+  stability), so the trim was still off at 4 µs; the replica node sat at 0.19 V, the up sources
+  gave 86 % of the down sources, and the dump follower had to carry the difference (about
+  5.6 µA, i.e. 31 mV of offset at its 180 µS), whose charge sharing the loop cancelled with
+  phase error. The bias lines also took about 1 µs to settle after enable (over 15 pF of source
+  gates on ib_cp at 10 µA). Fix: the bias and the pump's bias diodes run while en is low, and en
+  low turns off only the op-amp's output stage and presets pgate to ib_cp (the trim devices then
+  carry 1.6/28 of a unit, near their matched ~1.5 µA), so the op-amp starts near its operating
+  point. Disabled, the macro now draws the bias branches' current (about 0.1 mW).

@@ -23,4 +23,12 @@ unless another command is named.
 
 ## Second review of the plan
 
-SECOND_REVIEW
+Cases found by reading the plan (nothing simulated by the reviewer); each was checked against the
+design as built, and each that held for the plan is entered here in short.
+
+| case | what held for the plan | test or run that shows it | where it stands |
+|---|---|---|---|
+| 1 | The lock detector took the output frequency as N·f_fb, so a divider dividing by the wrong N (a reversed n[3:0] turns N = 8 into 4) would read as a 300 MHz lock | the lock detector computes each cycle's output frequency from clk_out's own threshold crossings and keeps fb edges for phase error and the divider period; pytest case `wrong_clk` (fb locked in period and phase from 37.5 MHz at N = 8, clk_out at 150 MHz) must report no lock | fixed; the case passes (`make test`) |
+| 2 | With no reset pin, rst_n follows en while the ring (the divider's clock) is stopped, so a synchronous reset would never act and the count and sampled N would start at random | rtl/divider.sv resets every register asynchronously on rst_n, to the terminal state, so the first clock edge samples the pin's N (its header states the rule; circuits/heipl.spice drives rst_n from en); benches/divider_cosim.sp holds the clock still through reset and checks the first period; the Icarus reset test with the clock held still until after rst_n rises is the `divider_reset` bench | the RTL is fixed; the Icarus test comes with the divider's benches (work order, step 3) and is on the open list |
+| 3 | Acquisition runs the divider above 330 MHz, and nothing held the ring's ceiling or the divider's timing there | the project's own row `vco_ceiling` holds f_vdd_mhz ≤ 500 MHz at every corner and temperature (signoff/heipl.toml); `divider_flow` will report setup_slack_ns as the worse of the 330 MHz and 500 MHz results | the ceiling row is built and run; the flow comes in step 3 and is on the open list with that rule |
+

@@ -1,0 +1,64 @@
+# HEIPL — 300 MHz integer-N charge-pump PLL hard macro on SKY130
+
+HEIPL is a clock synthesizer hard macro for an automotive motor-control chip: a third-order
+type-II charge-pump PLL that locks a 300 MHz output within 3 µs of enable, from −40 to 125 °C
+and 1.62 to 1.98 V. Its divide ratio of 4 to 8 serves references from 37.5 to 75 MHz (main case:
+50 MHz, N = 6). The charge pump matches its up and down currents with a two-stage Miller op-amp
+driving a replica branch (the technique of the W-band LC synthesizer this macro descends from; the
+LC VCO became a current-starved ring). A 3-bit pin sets the pump current from 10 to 80 µA
+(code 4 = 40 µA). Every analog block is hand-written SPICE on sky130_fd_pr; the divider is
+synthesisable SystemVerilog that enters the transistor run through ngspice's d_cosim and Verilator.
+
+```
+ ref ──►┌─────┐ up,upb ┌──────────────┐ vctrl  ┌─────┐ vbp,vbn ┌─────────┐ ring ┌─────┐
+        │ pfd ├───────►│ cp (+opamp)  ├──┬────►│ v2i ├────────►│   vco   ├─────►│ buf ├──► clk_out
+ fb ───►│     ├───────►│ icp[2:0]     │  │     └─────┘         └─────────┘      └──┬──┘   (200 fF)
+   ▲    └─────┘ dn,dnb └──────▲───────┘ ┌┴────┐                                     │
+   │                          │ ib_cp   │ lpf │ R1–C1 ‖ C2, discharged while !en    │
+   │                     ┌────┴──┐      └─────┘                                     │
+   │             ibias ─►│ bias  ├─► ib_v2i                                         │
+   │                     └───────┘                                                  │
+   └──────────── fb ◄────[ divider ÷N, n[3:0], RTL: d_cosim/Verilator ]◄────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+On a fresh machine, from the project's root (each builds and installs what it needs: the Python
+packages of requirements.txt and the Verilated divider):
+
+    make lock                      # the main job: whole circuit on transistors, lock bench at
+                                   # tt_1v80_27, N = 6 (50 MHz); CORNER=ss_1v62_m40 N=5 etc.
+    make test                      # the tests: pytest, then signoff run on every configuration
+
+`make lock CORNER=C N=K` runs the lock bench at any corner of the limits (tt_1v80_27,
+ss_1v62_m40, ff_1v98_125) with the reference at 300 MHz / K, and prints lock_time_us,
+acquisition_us, spo_ps and power_mw (a 4 µs transient: about 10 minutes on one core).
+`make tables` writes the sizing tables (gm/ID, ID/W, gm/gds, fT against L and VGS of
+nfet_01v8, nfet_01v8_lvt and pfet_01v8, and the delay of a current-starved inverter, at the three
+corners) into build/tables/; the circuits' size comments cite them.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`): `make
+test` runs `signoff run signoff/heipl.toml`, which simulates every bench at the typical, slow-cold
+and fast-hot corners (and a 30-sample fixed-seed mismatch run of the pump) and holds each figure to
+the specification's limits (signoff/heipl.limits.toml, an equal copy of the locked file). Its last
+line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
+failed is on the open list, signoff/pending, which CI prints with the reason of each row; it is not
+a sign-off.
+
+## Layout of the project
+
+| path | what |
+|---|---|
+| circuits/ | one block a file: bias, pfd, cp and cp_opamp, lpf, v2i, vco, buf; heipl.spice wires them; divider.spice brings in the RTL |
+| rtl/ | divider.sv (divide-by-N, 4…8, asynchronous reset from en), its d_cosim wrapper and make rule |
+| benches/ | plain ngspice decks: vco, cp, opamp, pfd, v2i_ac |
+| heipl/ | Python: sizing tables, the lock bench, the lock detector, a raw-file reader |
+| signoff/ | heipl.toml (cells, benches, faults), the locked limits, the open list `pending` |
+| tests/ | pytest tests, test waveforms in tests/cases/ (with their generator), planted faults in tests/faults/ |
+| docs/ | design-notes.md (each design failure, cause and fix), review.md (the review findings and their tests) |

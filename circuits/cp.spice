@@ -17,9 +17,10 @@
 * the op-amp (cp_opamp) compares rep with vctrl and drives opa_out; pgate (the trim gates) is joined
 * to opa_out at the top level, so that the replica's up current equals its down current with its
 * drain at vctrl, and the units copy it.
-* DR-1: the op-amp only trims. The fixed up source gives 0.86 of the unit (8.6 uA) with pgate at vdd;
-* the trim device adds ~1.5 uA at the matched point (pgate ~0.8 V at tt). With vctrl below the op-amp's reach (0 V) the
-* replica node stays above vctrl, the op-amp raises pgate, and the up current is the fixed 86 % (34.8 uA at code 4).
+* DR-1: the op-amp only trims. The fixed up source gives 0.93 of the unit (9.3 uA) with the trim off;
+* the trim device adds ~0.7 uA at the matched point (pgate just below ib_cp, its preset). With vctrl
+* below the op-amp's reach (0 V) the replica node stays above vctrl, the op-amp raises pgate to its
+* clamp, and the up current is about the fixed 93 %.
 * ib_cp: diode pfet_01v8_lvt to vdd; bias sinks 10 uA from it. vbn: a copy of that 10 uA into an
 * nfet_01v8 W=8 L=8 diode. These bias diodes stay on while en is low (so do bias and the op-amp's
 * first stage), so the bias lines are settled at enable; en low turns the units, the replica and
@@ -95,18 +96,25 @@ XBNE0 bs2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * (design notes). L=0.35 keeps the gate's leakage low at 125 C.
 XBPU1 opa_out en ib_cp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBPU2 opa_out enb ib_cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* clamp: opa_out cannot rise more than about one lvt threshold above ib_cp (trim then nearly off,
+* up current the fixed 93 %, DR-1). While vctrl is still below the op-amp's range early in
+* acquisition the op-amp rails its output high; unclamped it reached 1.76 V at tt and took
+* ~2.5 us to slew back at ~0.35 V/us (design notes). W=2 L=0.5 sinks the second stage's 7.5 uA
+* with little overdrive; it is off at the matched point (pgate below ib_cp).
+XCLP vss ib_cp opa_out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- replica branch (two units, steering gates always on, drains on rep) ----
 * enables: the unit's enable pfet W=8 L=0.35 (drop ~10 mV; not L=0.15: that pfet leaks ~40 nA/um off at
 * ff, 125 C, into the disabled units' trim devices and so into vctrl) and nfet W=2 L=0.15, on with en
-* up: fixed pfet_01v8_lvt W=24 L=8 = 0.86 x the diode's 28/8 (8.6 uA; W*L 192 um2: sigma(I) ~0.45 %);
+* up: fixed pfet_01v8_lvt W=26 L=8 = 0.93 x the diode's 28/8 (9.3 uA; W*L 208 um2: sigma(I) ~0.45 %;
+* 0.86 in the first cut put the matched pgate 0.2 V below the preset, a 0.5-1 us slew: design notes);
 * trim pfet_01v8_lvt W=1.6 L=8: ~1.5 uA at vsg ~1.0 V (tt, L=8 table), gm ~6 uS; full-on (pgate 0) ~ +5 uA
 * steering: pfet_01v8 W=8 L=0.25 (vsg >= 1.2 V at ss when vctrl is high; L=0.25 for leakage) || nfet_01v8_lvt W=2 L=0.35 (low vctrl);
 * dump: a transmission gate into dmp like the output one (pfet W=8 L=0.25 || nfet_01v8_lvt W=2 L=0.35). Down: nfet_01v8 W=8 L=8 (vgs ~0.82 V, gm/ID ~7, W*L 64 um2: sigma(I) ~0.3 %),
 * steering nfet_01v8_lvt W=4 L=0.35 || pfet_01v8 W=8 L=0.25, dump the same transmission gate from dmp.
 * Replica copies of the dump switches are held off, for equal drain parasitics.
 XPR1E psR1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR1F pdR1 ib_cp psR1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPR1F pdR1 ib_cp psR1 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XPR1T pdR1 pgate psR1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XPR1SP rep vss pdR1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XPR1SN rep vdd pdR1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,7 +127,7 @@ XNR1SP rep vss ndR1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16
 XNR1DN rep vss ndR1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNR1DP rep vdd ndR1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XPR2E psR2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR2F pdR2 ib_cp psR2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPR2F pdR2 ib_cp psR2 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XPR2T pdR2 pgate psR2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XPR2SP rep vss pdR2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XPR2SN rep vdd pdR2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -145,7 +153,7 @@ XCDMP dmp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * (same devices as a replica unit; the steering gates are up/upb and dn/dnb, the dumps upb and dnb)
 * unit 1 (group g0)
 XP1E ps1 g0b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP1F pd1 ib_cp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP1F pd1 ib_cp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP1T pd1 pgate ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP1SP vctrl upb pd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP1SN vctrl up pd1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -159,7 +167,7 @@ XN1DN dmp dnb nd1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XN1DP dmp dn nd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * unit 2 (group g1)
 XP2E ps2 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP2F pd2 ib_cp ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP2F pd2 ib_cp ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP2T pd2 pgate ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP2SP vctrl upb pd2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP2SN vctrl up pd2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -173,7 +181,7 @@ XN2DN dmp dnb nd2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XN2DP dmp dn nd2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * unit 3 (group g1)
 XP3E ps3 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP3F pd3 ib_cp ps3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP3F pd3 ib_cp ps3 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP3T pd3 pgate ps3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP3SP vctrl upb pd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP3SN vctrl up pd3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -187,7 +195,7 @@ XN3DN dmp dnb nd3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XN3DP dmp dn nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * unit 4 (group g2)
 XP4E ps4 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP4F pd4 ib_cp ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP4F pd4 ib_cp ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP4T pd4 pgate ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP4SP vctrl upb pd4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP4SN vctrl up pd4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -201,7 +209,7 @@ XN4DN dmp dnb nd4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XN4DP dmp dn nd4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * unit 5 (group g2)
 XP5E ps5 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP5F pd5 ib_cp ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP5F pd5 ib_cp ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP5T pd5 pgate ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP5SP vctrl upb pd5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP5SN vctrl up pd5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -215,7 +223,7 @@ XN5DN dmp dnb nd5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XN5DP dmp dn nd5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * unit 6 (group g2)
 XP6E ps6 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP6F pd6 ib_cp ps6 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP6F pd6 ib_cp ps6 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP6T pd6 pgate ps6 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP6SP vctrl upb pd6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP6SN vctrl up pd6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -229,7 +237,7 @@ XN6DN dmp dnb nd6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XN6DP dmp dn nd6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * unit 7 (group g2)
 XP7E ps7 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP7F pd7 ib_cp ps7 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP7F pd7 ib_cp ps7 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP7T pd7 pgate ps7 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP7SP vctrl upb pd7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP7SN vctrl up pd7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -243,7 +251,7 @@ XN7DN dmp dnb nd7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XN7DP dmp dn nd7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * unit 8 (group g3)
 XP8E ps8 g3b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP8F pd8 ib_cp ps8 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XP8F pd8 ib_cp ps8 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XP8T pd8 pgate ps8 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XP8SP vctrl upb pd8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP8SN vctrl up pd8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,6 +17,18 @@ Figures name the run that made them.
 - **The PFD never armed.** The first keeper was a full feedback pair whose NMOS half (0.42/1) was
   stronger than the three-PMOS arming stack. Fix: keep only the PMOS keeper.
 
+- **Dead zone at the pump: the PFD drove 15 fF, the pump presents 200–250 fF.** Each of up, upb,
+  dn and dnb drives the steering-switch gates of the pump's eight units; with one 1/2 µm output
+  inverter the 150 ps reset pulse peaked at 0.55 V at the pump and never switched it, so the
+  loop sat in a dead zone with −163 ps of phase error drifting 1 ps a cycle at 4 µs (tt lock
+  run). Fix: a three-inverter taper (1/2, 3.3/6.6, 11/22 µm) after the first stage. Taken inside
+  the flops, the reset pulse was then swallowed by the taper at ss (up peaked at 1.07 V);
+  taken from the outputs it grew to 410 / 570 / 340 ps (tt / ss / ff). The reset now comes after
+  the taper's second stage: 257 / 339 / 219 ps, full swing at the pump, above the 120–200 ps
+  budget (benches/pfd.sp with 250 fF loads, `signoff sim signoff/heipl.toml pfd` at each corner).
+  The PFD's power with this load is 0.19–0.31 mW against its 0.05 mW budget; both budgets stay
+  open (they are the plan's, not rows).
+
 ## Divider in the transistor run
 
 - **fb 1 ns late.** d_cosim's own output delay defaults to 1 ns, like the bridges'. Fix:
@@ -104,3 +116,10 @@ Figures name the run that made them.
   low turns off only the op-amp's output stage and presets pgate to ib_cp (the trim devices then
   carry 1.6/28 of a unit, near their matched ~1.5 µA), so the op-amp starts near its operating
   point. Disabled, the macro now draws the bias branches' current (about 0.1 mW).
+- **Phase still swinging ±450 ps at 4 µs** (tt lock run with the preset and the PFD drivers;
+  frequency held within 0.5 % from 2.3 µs). Early in acquisition vctrl is below the op-amp's
+  input range, so the op-amp rails pgate high (1.76 V) and then needs about 2.5 µs at its slew to
+  reach the matched point (0.78 V), dragging the dump follower's offset with it. Fix: a clamp
+  (pfet_01v8_lvt, gate on ib_cp) keeps opa_out within about one lvt threshold of ib_cp, and the
+  fixed up source went from 24/28 to 26/28 of the unit so that the matched pgate sits just below
+  ib_cp, the preset: the op-amp now moves a few hundred millivolts at most.

@@ -23,7 +23,35 @@ synthesisable SystemVerilog that enters the transistor run through ngspice's d_c
 
 ## Results
 
-RESULTS_TABLE
+Made by one run of `bash .ci/run` on a clean clone of commit c64ce8d (2026-12-19), which ran
+`signoff run signoff/heipl.toml` (spec/table.md of that run, rows in the limits' order; worst value
+over corners and temperatures, and where). **This first landing does not lock yet**: the loop
+acquires frequency but its phase does not settle within 4 µs at any corner (open list, design
+notes). Everything is schematic; no block is drawn yet.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| lock_time (N = 6, 50 MHz) | ≤ 3 µs | no lock in 4 µs | tt, ss, ff | unmet (open) |
+| vco_low_end, f at 0.5 V | ≤ 270 MHz | 145.1 MHz | ff_1v98_125, 125 °C | met (schematic) |
+| vco_high_end, f at VDD − 0.5 V | ≥ 330 MHz | 352.1 MHz | ss_1v62_m40, −40 °C | met (schematic) |
+| cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.289 % | ff_1v98_125 | met (schematic) |
+| cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 0.655 % | tt_1v80_27, sample 23 | met (schematic) |
+| opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 61.6° | tt_1v80_27 | met (schematic) |
+| loop_phase_margin | ≥ 50° | — | — | bench not built (open) |
+| reference_spur | ≤ −60 dBc | — | — | bench not built (open) |
+| power, tt (see below) | ≤ 4.5 mW | 1.261 mW | tt_1v80_27 | met (schematic) |
+| model_agreement | ≤ 20 % | — | — | model not built (open) |
+| divider_bench, divider_reset, divider_routing, divider_setup, divider_hold | 0, 0, 0, ≥ 0, ≥ 0 | — | — | benches not built (open) |
+| static_phase_offset (stretch) | ±30 ps | — | — | not measured: no lock |
+| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | no lock in 4 µs | tt_1v80_27 | unmet |
+| vco_ceiling (project's own row), f at VDD | ≤ 500 MHz | 487.4 MHz | ff_1v98_125, −40 °C | met (schematic) |
+
+acquisition_us (enable to the first cycle with the output within 0.5 %), same run: 1.49 µs at tt,
+1.75 µs at ss, 1.49 µs at ff. power_mw is averaged over the run's last 16 reference cycles, with
+the output frequency held but the phase not locked; the divider's own power is not in it (d_cosim
+draws none). The verdict of that run was SIGNOFF FAIL, only because three rows of the open list
+had nothing failing under them (the pump's rows are met on the schematic); those rows were then
+removed, so the same figures give SIGNOFF OPEN.
 
 ## Two commands
 

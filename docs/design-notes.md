@@ -123,3 +123,9 @@ Figures name the run that made them.
   (pfet_01v8_lvt, gate on ib_cp) keeps opa_out within about one lvt threshold of ib_cp, and the
   fixed up source went from 24/28 to 26/28 of the unit so that the matched pgate sits just below
   ib_cp, the preset: the op-amp now moves a few hundred millivolts at most.
+- **Open: no phase lock within 4 µs at any corner** (one `bash .ci/run` on a clean clone of
+  c64ce8d, with the clamp). The output frequency is held within 0.5 % from about 2.2 µs at tt,
+  but the phase error wanders between about +150 and −350 ps with a period near 1.4 µs, drifting
+  steadily one way and then correcting at once, as if small phase errors moved no charge; 41 /
+  11 / 45 good cycles in all at tt / ss / ff. Not yet explained; the next runs should save the
+  pump's output current and pgate through a whole wander period. The lock row stays open.

@@ -108,7 +108,7 @@ XCLP vss ib_cp opa_out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58
 * ff, 125 C, into the disabled units' trim devices and so into vctrl) and nfet W=2 L=0.15, on with en
 * up: fixed pfet_01v8_lvt W=26 L=8 = 0.93 x the diode's 28/8 (9.3 uA; W*L 208 um2: sigma(I) ~0.45 %;
 * 0.86 in the first cut put the matched pgate 0.2 V below the preset, a 0.5-1 us slew: design notes);
-* trim pfet_01v8_lvt W=1.6 L=8: ~1.5 uA at vsg ~1.0 V (tt, L=8 table), gm ~6 uS; full-on (pgate 0) ~ +5 uA
+* trim pfet_01v8_lvt W=1.6 L=8: ~0.7 uA at the matched point (pgate just below ib_cp), ~+5 uA full on (pgate 0)
 * steering: pfet_01v8 W=8 L=0.25 (vsg >= 1.2 V at ss when vctrl is high; L=0.25 for leakage) || nfet_01v8_lvt W=2 L=0.35 (low vctrl);
 * dump: a transmission gate into dmp like the output one (pfet W=8 L=0.25 || nfet_01v8_lvt W=2 L=0.35). Down: nfet_01v8 W=8 L=8 (vgs ~0.82 V, gm/ID ~7, W*L 64 um2: sigma(I) ~0.3 %),
 * steering nfet_01v8_lvt W=4 L=0.35 || pfet_01v8 W=8 L=0.25, dump the same transmission gate from dmp.

@@ -83,7 +83,7 @@ a sign-off.
 
 | path | what |
 |---|---|
-| circuits/ | one block a file: bias, pfd, cp and cp_opamp, lpf, v2i, vco, buf; heipl.spice wires them; divider.spice brings in the RTL |
+| circuits/ | one block a file: bias, pfd, cp with cp_opamp and cp_buf, lpf, v2i, vco, buf; heipl.spice wires them; divider.spice brings in the RTL |
 | rtl/ | divider.sv (divide-by-N, 4…8, asynchronous reset from en), its d_cosim wrapper and make rule |
 | benches/ | plain ngspice decks: vco, cp, opamp, pfd, v2i_ac |
 | heipl/ | Python: sizing tables, the lock bench, the lock detector, a raw-file reader |

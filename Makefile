@@ -35,9 +35,17 @@ pytest: deps divider
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps divider
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$(date +%s); \
+	  signoff run $$c; rc=$$?; echo "== signoff run $$c: exit $$rc after $$(( $$(date +%s) - t0 )) s"; \
+	  [ $$rc -eq 0 ] || exit $$rc; done
 
 test: pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# crossed corners, outside CI: each block's shortest bench at crossings of process, supply,
+# temperature and R/C corner that the locked corners miss; writes docs/crossed-corners.md
+.PHONY: crossed
+crossed: deps
+	$(PYTHON) -m heipl.crossed

@@ -1,4 +1,6 @@
-* HEIPL bench divider_cosim: the RTL divider through d_cosim/Verilator at 300 MHz, N clamp
+* ------------------------------------------------------------------------------------------------
+* divider_cosim bench: the RTL divider through d_cosim at 300 MHz
+* ------------------------------------------------------------------------------------------------
 *
 * Plain ngspice deck (not a signoff bench). Run from the project root after building the
 * library:   make divider-cosim && ngspice -b benches/divider_cosim.sp

@@ -1,4 +1,6 @@
-* HEIPL vco bench: v2i + vco + buf, six copies at fixed control voltages, one transient
+* ------------------------------------------------------------------------------------------------
+* vco bench: V2I, ring and buffer at fixed control voltages
+* ------------------------------------------------------------------------------------------------
 * Prints f_v0_mhz (vctrl 0, the offset), f_vmin_mhz (0.5 V), f_vmax_mhz (vdd-0.5 V),
 * f_vdd_mhz (vdd), duty_pct (at 0.5 V), kvco_mhz_v (slope between vdd/2-0.1 and
 * vdd/2+0.1, where the loop locks near 300 MHz), f_mid_mhz (vdd/2) and p_mid_mw (supply

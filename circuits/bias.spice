@@ -1,4 +1,6 @@
-* bias: HEIPL bias distribution.
+* ------------------------------------------------------------------------------------------------
+* bias: HEIPL bias distribution from the bench's 10 uA
+* ------------------------------------------------------------------------------------------------
 * .subckt bias ibias en ib_cp ib_v2i vdd vss
 * The bench (or the chip) sources 10 uA into ibias, which lands on a diode-connected nfet_01v8.
 * Two equal mirror outputs sink 10 uA each from cp's ib_cp pin and from v2i's ib_v2i pin (each has

@@ -1,4 +1,6 @@
-* buf: ring-node restorer and clock driver (HEIPL)
+* ------------------------------------------------------------------------------------------------
+* buf: HEIPL ring-node restorer and 200 fF clock driver
+* ------------------------------------------------------------------------------------------------
 * Ports: ring clk_out vdd vss
 * Three inverters, fan-out about 3.5 each, into the 200 fF clock load. The first inverter
 * sets the switching threshold near vdd/2 (PMOS twice the NMOS width: pfet_01v8 L=0.15 gives

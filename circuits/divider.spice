@@ -1,4 +1,6 @@
-* divider: the feedback divider (rtl/divider.sv) in the transistor run, through ngspice's d_cosim
+* ------------------------------------------------------------------------------------------------
+* divider: HEIPL feedback divider entering ngspice through d_cosim
+* ------------------------------------------------------------------------------------------------
 * and a Verilator build of rtl/divider_cosim.sv (`make divider`). Not a leaf cell: logic.
 * Ports: clk rst_n n3 n2 n1 n0 fb vdd vss. rst_n is en at the top level (asynchronous reset:
 * the ring clock is stopped while en is low).

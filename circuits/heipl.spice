@@ -1,4 +1,6 @@
-* HEIPL top level: wires the leaf cells and the divider. Not a leaf cell; never listed in signoff.
+* ------------------------------------------------------------------------------------------------
+* heipl: HEIPL top level wiring the leaf cells and divider
+* ------------------------------------------------------------------------------------------------
 * Ports: vdd vss ibias ref en n[3:0] icp[2:0] clk_out (bus bits MSB first).
 * The divider (rtl/divider.sv) enters the transistor run through d_cosim (circuits/divider.spice);
 * its asynchronous reset rst_n is en itself, because the ring, and so the divider's clock, is

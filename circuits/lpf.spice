@@ -1,8 +1,8 @@
-* lpf: passive loop filter R1-C1 || C2 with discharge switches (HEIPL)
-* Ports: vctrl en vdd vss
-*   NOTE: the architecture lists `lpf vctrl en vss`; NMOS switches that are ON while en is low
-*   need an inverted enable, and an inverter needs vdd, so this cell adds vdd before vss
-*   (lead to confirm the port change; see helper C's report).
+* ------------------------------------------------------------------------------------------------
+* lpf: HEIPL passive loop filter with discharge switches
+* ------------------------------------------------------------------------------------------------
+* Ports: vctrl en vdd vss. The discharge NMOS conduct while en is low, so they need an inverted
+* enable, and its inverter needs vdd: the port list has vdd beside the architecture's vctrl en vss.
 * R1 = 7.5 kohm (res_high_po 0.69 um: 6.93 kohm at l=13.6 by op run, so l=14.7; not
 * res_xhigh_po, which loses its tempco in ngspice), C1 = 30 pF as 16 MIM units of
 * 1.875 pF (30.47 um square at 2 fF/um^2 with the 0.15 um edge growth), C2 = 1 pF

@@ -1,4 +1,6 @@
-* v2i: open-loop voltage-to-current converter for the ring (HEIPL)
+* ------------------------------------------------------------------------------------------------
+* v2i: HEIPL open-loop voltage-to-current converter for the ring
+* ------------------------------------------------------------------------------------------------
 * Ports: vctrl ib_v2i en vbp vbn vdd vss
 *   vctrl  : loop-filter voltage (gate only: no DC current into the filter)
 *   ib_v2i : bias sinks 10 uA here through a diode PMOS

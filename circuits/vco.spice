@@ -1,4 +1,6 @@
-* vco: three-stage current-starved ring oscillator (HEIPL)
+* ------------------------------------------------------------------------------------------------
+* vco: HEIPL three-stage current-starved ring oscillator
+* ------------------------------------------------------------------------------------------------
 * Ports: vbp vbn en ring vdd vss
 *   vbp, vbn : starving-device gate biases from v2i (1:1 mirrors of its output current)
 *   en       : active high; low stops the ring in n1 = ring = 1, n2 = 0 (all three nodes held)

@@ -12,7 +12,15 @@ crossings (vdd/2) of ref, fb and clk_out, and the bench prints:
     power_mw        vdd times the mean supply current over the last 16 reference cycles
                     (the bench's bias current is drawn from vdd too; d_cosim draws none)
 
+    match_us        enable to the end of the last reference cycle whose mean |rep - vctrl| is
+                    10 mV or more (the pump's matching loop holds from then on; review R-1)
+    match_lag_us    match_us - acquisition_us (the matching loop must settle within 0.3 us of
+                    frequency acquisition, review R-1)
+    time_points     the transient's accepted time points (simulation cost, review R-3)
+
 Figures that need lock (lock_time_us, spo_ps) are not printed without it, and the bench says so.
+While ngspice runs, the bench prints the simulated time every 0.25 us with the wall time, and it
+ends with one line that says whether the lock meets the specification's 3 us.
 In signoff it runs as a command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD.
 Standalone (make lock): python3 -m heipl.lockbench --corner CORNER --n N [--fref F].
 """
@@ -20,8 +28,10 @@ from __future__ import annotations
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -31,10 +41,14 @@ from heipl import kit, lockdetect, spiceraw
 ROOT = kit.ROOT
 T_EN = 30e-9
 T_STOP = 4.0e-6
+T_PROGRESS = 0.25e-6             # the run pauses this often to report the simulated time
+LOCK_LIMIT_US = 3.0              # the specification's lock time
 F_OUT = 300e6
 CODE = 4                         # pump code 4 = 40 uA
 CELLS = ["bias", "pfd", "cp", "lpf", "v2i", "vco", "buf"]
 CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice", "cp_buf.spice"]}
+# vectors every run writes: the detector's edges, the supply current, and the pump's matching loop
+SAVED = ["v(ref)", "v(xdut.fb)", "v(clk_out)", "i(vsup)", "v(xdut.vctrl)", "v(xdut.xcp.rep)"]
 
 
 def divider_so() -> Path:
@@ -45,7 +59,7 @@ def divider_so() -> Path:
 
 
 def deck(header: str, netlist: str, vdd: float, n: int, f_ref: float, t_stop: float,
-         extra_save: str = "") -> str:
+         extra_save: str = "", max_step: float = 50e-12) -> str:
     t_ref = 1.0 / f_ref
     # first reference edge such that enable lands mid-period (review DR-4)
     td = (T_EN + t_ref / 2) % t_ref
@@ -54,6 +68,18 @@ def deck(header: str, netlist: str, vdd: float, n: int, f_ref: float, t_stop: fl
     bits_n = [(n >> b) & 1 for b in (3, 2, 1, 0)]
     bits_c = [(CODE >> b) & 1 for b in (2, 1, 0)]
     lvl = lambda b: f"{vdd if b else 0}"
+    vectors = " ".join(SAVED + extra_save.split())
+    # the transient pauses every T_PROGRESS (a stop point, deleted once met) and echoes the
+    # simulated time; resume carries on from where it stopped, so the record is one transient
+    stops = [T_PROGRESS * k for k in range(1, int(round(t_stop / T_PROGRESS)))]
+    lines = []
+    for k, ts in enumerate(stops):
+        lines.append(f"stop when time > {ts:.6e}")
+        lines.append(f"tran 10p {t_stop:.6e} 0 {max_step:.3e}" if k == 0 else "resume")
+        lines.append(f'echo "lock bench progress: {ts * 1e6:.2f} us of {t_stop * 1e6:.2f} us simulated"')
+        lines.append("delete all")
+    lines.append("resume" if stops else f"tran 10p {t_stop:.6e} 0 {max_step:.3e}")
+    progress = "\n".join(lines)
     return f"""* HEIPL lock bench: N={n}, f_ref={f_ref/1e6:g} MHz, code {CODE}
 .include {header}
 .include {netlist}
@@ -78,9 +104,11 @@ cload clk_out 0 200f
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(xdut.fb) v(clk_out) i(vsup) v(xdut.vctrl) {extra_save}
-tran 10p {t_stop:.6e} 0 50p
-write lock.raw v(ref) v(xdut.fb) v(clk_out) i(vsup) v(xdut.vctrl) {extra_save}
+save {vectors}
+{progress}
+write lock.raw {vectors}
+let npts = length(time)
+echo "time_points = $&npts"
 quit
 .endc
 .end
@@ -115,6 +143,11 @@ def measure(raw: Path, vdd: float, n: int, f_ref: float) -> tuple[dict, lockdete
     figures["power_mw"] = vdd * np.trapezoid(isup, t[sel]) / (t[sel][-1] - t[sel][0]) * 1e3
     if res.acquisition is not None:
         figures["acquisition_us"] = res.acquisition * 1e6
+    match = lockdetect.match_time(t, v["v(xdut.xcp.rep)"], v["v(xdut.vctrl)"], edges["ref"], T_EN)
+    if match is not None:
+        figures["match_us"] = match * 1e6
+        if res.acquisition is not None:
+            figures["match_lag_us"] = (match - res.acquisition) * 1e6
     if res.locked:
         figures["lock_time_us"] = res.lock_time * 1e6
         figures["spo_ps"] = res.spo * 1e12
@@ -129,6 +162,7 @@ def main() -> int:
     ap.add_argument("--tstop", type=float, default=T_STOP)
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--save", default="", help="more vectors to save, e.g. 'v(xdut.pgate)'")
+    ap.add_argument("--maxstep", type=float, default=50e-12, help="largest time step (s)")
     args = ap.parse_args()
     f_ref = args.fref or F_OUT / args.n
 
@@ -154,23 +188,63 @@ def main() -> int:
         link.unlink()
     link.symlink_to(so)
     deckfile = workdir / "lock.sp"
-    deckfile.write_text(deck(str(header), str(netlist), vdd, args.n, f_ref, args.tstop, args.save))
-    run = subprocess.run(["ngspice", "-b", "-o", "lock.log", "lock.sp"], cwd=workdir)
+    deckfile.write_text(deck(str(header), str(netlist), vdd, args.n, f_ref, args.tstop, args.save,
+                               args.maxstep))
     raw = workdir / "lock.raw"
-    if run.returncode != 0 or not raw.exists():
-        print(f"lock bench: ngspice failed (exit {run.returncode}); see {workdir}/lock.log",
-              file=sys.stderr)
+    if raw.exists():
+        raw.unlink()
+    rc, npts = run_ngspice(workdir)
+    if rc != 0 or not raw.exists() or npts is None:
+        print(f"lock bench: ngspice failed (exit {rc}); see {workdir}/lock.log", file=sys.stderr)
         return 1
     figures, res = measure(raw, vdd, args.n, f_ref)
+    figures["time_points"] = npts
     good = sum(c.good for c in res.cycles)
     print(f"lock bench: N={args.n}, f_ref={f_ref/1e6:g} MHz, {len(res.cycles)} fb cycles, "
           f"{good} good, {res.tail_good} good at the end")
     if not res.locked:
         print("lock bench: no lock within the record (fewer than 16 good cycles at its end)")
-    for name in ("lock_time_us", "acquisition_us", "spo_ps", "power_mw"):
+    if "match_us" not in figures:
+        print("lock bench: the matching loop never held |rep - vctrl| < 10 mV to the record's end")
+    for name in ("lock_time_us", "acquisition_us", "match_us", "match_lag_us", "spo_ps",
+                 "power_mw"):
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
+    print(f"time_points = {npts}")
+    if res.locked and figures["lock_time_us"] <= LOCK_LIMIT_US:
+        print(f"lock bench: lock in {figures['lock_time_us']:.3f} us meets the specification's "
+              f"{LOCK_LIMIT_US:g} us")
+    elif res.locked:
+        print(f"lock bench: lock in {figures['lock_time_us']:.3f} us misses the specification's "
+              f"{LOCK_LIMIT_US:g} us")
+    else:
+        print(f"lock bench: no lock in the {args.tstop * 1e6:g} us record: misses the "
+              f"specification's {LOCK_LIMIT_US:g} us")
     return 0
+
+
+def run_ngspice(workdir: Path) -> tuple[int, int | None]:
+    """Run lock.sp in workdir, log to lock.log, and pass its progress lines on with the wall time.
+
+    Returns ngspice's exit code and the number of accepted time points it reported."""
+    cmd = ["ngspice", "-b", "lock.sp"]
+    if shutil.which("stdbuf"):
+        cmd = ["stdbuf", "-oL", "-eL"] + cmd          # line by line, so progress shows as it comes
+    start = time.monotonic()
+    npts = None
+    with open(workdir / "lock.log", "w") as log:
+        proc = subprocess.Popen(cmd, cwd=workdir, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+        assert proc.stdout is not None
+        for line in proc.stdout:
+            log.write(line)
+            if line.startswith("lock bench progress:"):
+                mins = (time.monotonic() - start) / 60
+                print(f"{line.strip()} (wall {mins:.1f} min)", flush=True)
+            elif line.startswith("time_points = "):
+                npts = int(float(line.split("=")[1]))
+        rc = proc.wait()
+    return rc, npts
 
 
 if __name__ == "__main__":

@@ -37,6 +37,12 @@ def rising_crossings(t: np.ndarray, v: np.ndarray, threshold: float) -> np.ndarr
     """Times where v rises through threshold, linearly interpolated between samples."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("rising_crossings: time and value must be 1-D and of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("rising_crossings: the waveform holds NaN or infinite samples")
+    if len(t) > 1 and np.any(np.diff(t) < 0):
+        raise ValueError("rising_crossings: time is not monotonic")
     above = v >= threshold
     idx = np.nonzero(~above[:-1] & above[1:])[0]
     v0, v1 = v[idx], v[idx + 1]
@@ -81,6 +87,9 @@ def detect(ref_edges, fb_edges, clk_edges, n: int, f_ref: float, t_enable: float
     ref = np.sort(np.asarray(ref_edges, dtype=float))
     fb = np.sort(np.asarray(fb_edges, dtype=float))
     clk = np.sort(np.asarray(clk_edges, dtype=float))
+    for name, e in (("ref", ref), ("fb", fb), ("clk_out", clk)):
+        if not np.all(np.isfinite(e)):
+            raise ValueError(f"detect: {name} edge times hold NaN or infinite values")
     res = LockResult()
     if len(ref) == 0 or len(fb) < 2:
         return res
@@ -117,3 +126,39 @@ def detect(ref_edges, fb_edges, clk_edges, n: int, f_ref: float, t_enable: float
     if len(res.cycles) >= WINDOW:
         res.spo = float(np.mean([c.phase_error for c in res.cycles[-WINDOW:]]))
     return res
+
+
+MATCH_TOL = 10e-3       # V: the pump's replica node within 10 mV of vctrl
+
+
+def match_time(t, rep, vctrl, ref_edges, t_enable: float, tol: float = MATCH_TOL) -> float | None:
+    """Enable to the end of the last whole reference cycle whose mean |rep - vctrl| is tol or more:
+    from then on to the end of the record every cycle's mean stays below tol (the match holds).
+
+    The means are over whole reference cycles (trapezoid integral / period), because vctrl itself
+    jumps by Icp*R1 during each pump pulse, far faster than the matching loop; what the loop must
+    hold is the replica's mean level. None when the last whole cycle still misses.
+    """
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(rep, dtype=float) - np.asarray(vctrl, dtype=float)
+    edges = np.sort(np.asarray(ref_edges, dtype=float))
+    if t.shape != d.shape or t.ndim != 1:
+        raise ValueError("match_time: time, rep and vctrl must be 1-D and of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(d)) and np.all(np.isfinite(edges))):
+        raise ValueError("match_time: the waveforms hold NaN or infinite samples")
+    edges = edges[(edges >= t_enable) & (edges <= t[-1])]
+    if len(edges) < 2:
+        raise ValueError("match_time: fewer than two reference edges after enable")
+    means = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        sel = (t >= a) & (t <= b)
+        ts, ds = np.concatenate(([a], t[sel], [b])), np.concatenate(
+            ([np.interp(a, t, d)], d[sel], [np.interp(b, t, d)]))
+        means.append(np.trapezoid(ds, ts) / (b - a))
+    ok = np.abs(np.array(means)) < tol
+    if not ok[-1]:
+        return None
+    bad = np.nonzero(~ok)[0]
+    first_good = 0 if len(bad) == 0 else bad[-1] + 1
+    # the cycle starting at edges[first_good] is the first of the run that lasts: matched from its start
+    return float(edges[first_good] - t_enable)

@@ -39,7 +39,12 @@ def read(path: str | Path) -> dict[str, np.ndarray]:
             raise ValueError(f"{path}: complex data is not read here")
         start = marker + len(b"Binary:\n")
         count = nvars * npts
+        if len(data) - start < 8 * count:
+            raise ValueError(f"{path}: truncated: {npts} points of {nvars} vectors announced, "
+                             f"{(len(data) - start) // (8 * nvars)} present")
         arr = np.frombuffer(data, dtype="<f8", count=count, offset=start).reshape(npts, nvars)
+        if not np.all(np.isfinite(arr)):
+            raise ValueError(f"{path}: the data hold NaN or infinite values")
         plots = {name: arr[:, i].copy() for i, name in enumerate(names)}
         pos = start + 8 * count
     if not plots:

@@ -1,24 +1,23 @@
-* HEIPL bench pfd: reset pulse, up/dn skew, phase-step response, complements, power at 50 MHz
-*
-* Three copies of the pfd in one transient, each with its own supply source:
-*   x0  ref and fb rise together          -> reset_ps, skew_ps, upb/dnb complement, power_uw
-*   xp  ref leads fb by 50 ps             -> pw_up_p50_ps (up pulse: step + reset)
-*   xm  fb leads ref by 50 ps             -> pw_dn_m50_ps (dn pulse: step + reset)
-* gain_p50_ps / gain_m50_ps = how much the pulse grew over the zero-step pulse: about 50 ps
-* when there is no dead zone. 50 MHz clocks with 50 ps edges (the divider's bridge ramps are
-* <= 60 ps), en rising at 20 ns in the middle of the clocks' low phase; the clocks already
-* run while en is low, and dis_max_mv is the highest up/dn level seen then (must stay ~0).
-* Each output carries 250 fF, the pump's switch gates (8 units). Figures come from the third cycle
-* after en (60-80 ns); power is averaged over two whole cycles (45-85 ns), from the pfd's
-* own supply only (the clock sources' input charge belongs to the blocks that drive them).
-*
-* Run: signoff sim signoff/heipl.toml pfd --corner tt_1v80_27 (signoff supplies the models, the
-* corner's temperature and vdd, and the pfd cell; the bench has no row of its own).
-* Each figure is printed only if every measure it uses succeeded (failed measures keep the
-* -1 they were preset to).
+* ----------------------------------------------------------------
+* pfd bench: reset pulse, skew, step gains, complements, power
+* ----------------------------------------------------------------
+* Three pfd copies in one transient, each on its own supply:
+*   x0  ref and fb rise together -> reset_ps, skew_ps, complement offsets, swing_min_pct, power_uw
+*   xp  ref leads fb by 50 ps    -> gain_p50_ps (up pulse growth over the 0 ps pulse)
+*   xm  fb leads ref by 50 ps    -> gain_m50_ps (dn pulse growth); both ~50 with no dead zone
+* Each output carries cl = 30 fF, the rebuilt pump's switch gates per line. 50 MHz clocks with
+* 50 ps edges (the divider's bridges ramp in <= 60 ps); en rises at 20 ns, mid low phase, with the
+* clocks already running: dis_max_mv is the highest up/dn of copy xp while en is low. Figures from
+* the third cycle after en (edges at 65 ns); power over two whole cycles (45-85 ns) from copy x0's
+* supply alone (the clock sources' input charge belongs to the blocks that drive them).
+* Levels: crossings at vdd/2, the pump-side swing midpoint. compl_* = complement crossing minus true
+* crossing (upb fall - up rise, upb rise - up fall, likewise dnb/dn); compl_ps the worst magnitude.
+* swing_min_pct: the least of the up, dn peaks and vdd minus the upb, dnb troughs during the
+* 0 ps overlap, in % of vdd.
+* Every figure is printed only if each measure it uses succeeded (measures are preset to -1).
+* Run: signoff sim signoff/heipl.toml pfd --corner tt_1v80_27 --out build/sim-pfd/tt
 
-
-.param per=20n tr=50p step=50p
+.param per=20n tr=50p step=50p cl=30f
 
 v0 vdd 0 {vdd}
 vp vddp 0 {vdd}
@@ -29,28 +28,28 @@ ven en 0 pwl(0 0 20n 0 20.05n {vdd})
 vr0 ref0 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 vf0 fb0 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 x0 ref0 fb0 en up0 upb0 dn0 dnb0 vdd 0 pfd
-c0u up0 0 250f
-c0ub upb0 0 250f
-c0d dn0 0 250f
-c0db dnb0 0 250f
+c0u up0 0 {cl}
+c0ub upb0 0 {cl}
+c0d dn0 0 {cl}
+c0db dnb0 0 {cl}
 
 * copy p: ref leads by 50 ps
 vrp refp 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 vfp fbp 0 pulse(0 {vdd} {5n+step} {tr} {tr} {per/2-tr} {per})
 xp refp fbp en upp upbp dnp dnbp vddp 0 pfd
-cpu upp 0 250f
-cpub upbp 0 250f
-cpd dnp 0 250f
-cpdb dnbp 0 250f
+cpu upp 0 {cl}
+cpub upbp 0 {cl}
+cpd dnp 0 {cl}
+cpdb dnbp 0 {cl}
 
 * copy m: fb leads by 50 ps
 vrm refm 0 pulse(0 {vdd} {5n+step} {tr} {tr} {per/2-tr} {per})
 vfm fbm 0 pulse(0 {vdd} 5n {tr} {tr} {per/2-tr} {per})
 xm refm fbm en upm upbm dnm dnbm vddm 0 pfd
-cmu upm 0 250f
-cmub upbm 0 250f
-cmd dnm 0 250f
-cmdb dnbm 0 250f
+cmu upm 0 {cl}
+cmub upbm 0 {cl}
+cmd dnm 0 {cl}
+cmdb dnbm 0 {cl}
 
 .tran 0.5p 90n 0 2p
 
@@ -76,6 +75,10 @@ let tm_dnf = -1
 let iavg = 1
 let dis_up = -1
 let dis_dn = -1
+let pk_up = -1
+let pk_dn = -1
+let tr_ub = -1
+let tr_db = -1
 meas tran t_upr when v(up0)=$&vh rise=1 td=60n
 meas tran t_upf when v(up0)=$&vh fall=1 td=60n
 meas tran t_dnr when v(dn0)=$&vh rise=1 td=60n
@@ -91,6 +94,10 @@ meas tran tm_dnf when v(dnm)=$&vh fall=1 td=60n
 meas tran iavg avg i(v0) from=45n to=85n
 meas tran dis_up max v(upp) from=0 to=20n
 meas tran dis_dn max v(dnp) from=0 to=20n
+meas tran pk_up max v(up0) from=60n to=70n
+meas tran pk_dn max v(dn0) from=60n to=70n
+meas tran tr_ub min v(upb0) from=60n to=70n
+meas tran tr_db min v(dnb0) from=60n to=70n
 * together: overlap of up and dn, and up vs dn rise
 if t_upr > 0 & t_upf > 0 & t_dnr > 0 & t_dnf > 0
   let tlast = t_upr
@@ -119,21 +126,44 @@ if t_upr > 0 & t_upf > 0 & t_dnr > 0 & t_dnf > 0
     echo "pw_dn_m50_ps = $&pw_dn_m50_ps"
     echo "gain_m50_ps = $&gain_m50_ps"
   end
-  * complements: worst crossing difference of upb/dnb against up/dn, both edges
+  * complements: signed crossing offsets of upb/dnb against up/dn, both edges, and the worst
   if t_ubf > 0 & t_ubr > 0 & t_dbf > 0 & t_dbr > 0
-    let cmax = abs(t_ubf - t_upr)
-    if abs(t_ubr - t_upf) > cmax
-      let cmax = abs(t_ubr - t_upf)
+    let compl_up_r_ps = (t_ubf - t_upr)*1e12
+    let compl_up_f_ps = (t_ubr - t_upf)*1e12
+    let compl_dn_r_ps = (t_dbf - t_dnr)*1e12
+    let compl_dn_f_ps = (t_dbr - t_dnf)*1e12
+    echo "compl_up_r_ps = $&compl_up_r_ps"
+    echo "compl_up_f_ps = $&compl_up_f_ps"
+    echo "compl_dn_r_ps = $&compl_dn_r_ps"
+    echo "compl_dn_f_ps = $&compl_dn_f_ps"
+    let cmax = abs(compl_up_r_ps)
+    if abs(compl_up_f_ps) > cmax
+      let cmax = abs(compl_up_f_ps)
     end
-    if abs(t_dbf - t_dnr) > cmax
-      let cmax = abs(t_dbf - t_dnr)
+    if abs(compl_dn_r_ps) > cmax
+      let cmax = abs(compl_dn_r_ps)
     end
-    if abs(t_dbr - t_dnf) > cmax
-      let cmax = abs(t_dbr - t_dnf)
+    if abs(compl_dn_f_ps) > cmax
+      let cmax = abs(compl_dn_f_ps)
     end
-    let compl_ps = cmax*1e12
+    let compl_ps = cmax
     echo "compl_ps = $&compl_ps"
   end
+end
+* full swing during the 0 ps overlap
+if pk_up > 0 & pk_dn > 0 & tr_ub > -0.5 & tr_db > -0.5
+  let smin = pk_up
+  if pk_dn < smin
+    let smin = pk_dn
+  end
+  if vs - tr_ub < smin
+    let smin = vs - tr_ub
+  end
+  if vs - tr_db < smin
+    let smin = vs - tr_db
+  end
+  let swing_min_pct = smin/vs*100
+  echo "swing_min_pct = $&swing_min_pct"
 end
 if iavg < 0
   let power_uw = -iavg*vs*1e6

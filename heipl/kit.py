@@ -27,12 +27,19 @@ def corners() -> dict[str, dict]:
 def header(corner: str) -> str:
     """Model header for one corner: process, resistor and capacitor corners, temperature, vdd."""
     c = corners()[corner]
-    proc = c["process"]
-    rc = {"res": c.get("res", "nom"), "cap": c.get("cap", "nom")}
+    return header_for(corner, c["process"], c["temp"], c["vdd"], c.get("res", "nom"),
+                      c.get("cap", "nom"))
+
+
+def header_for(name: str, proc: str, temp: float, vdd: float, res: str = "nom",
+               cap: str = "nom") -> str:
+    """Model header for any combination the specification's ranges allow (make crossed):
+    process tt/ss/ff/sf/fs, resistors and capacitors nom/high/low, temperature, supply."""
+    rc = {"res": res, "cap": cap}
     res_tag = {"nom": "typical", "high": "high", "low": "low"}
     rescap = f"res_{res_tag[rc['res']]}__cap_{res_tag[rc['cap']]}"
     lines = [
-        f"* {corner}",
+        f"* {name}",
         ".param MC_MM_SWITCH=0",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
@@ -50,7 +57,7 @@ def header(corner: str) -> str:
         f".include {COMBINED}/corners/{proc}/specialized_cells.spice",
         f".include {COMBINED}/rescap/{rescap}.spice",
         f".include {COMBINED}/rescap/{rescap}__lin.spice",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"

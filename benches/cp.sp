@@ -1,6 +1,8 @@
-* cp bench: up/down matching over the control window at code 4 (rows cp_mismatch and
-* cp_mismatch_random), DR-1 start-up currents, the code-4 current and the leakage with both
-* switches off.
+* ------------------------------------------------------------------------------------------------
+* cp bench: up/down matching over the control window, code 4
+* ------------------------------------------------------------------------------------------------
+* Rows cp_mismatch and cp_mismatch_random; also the DR-1 start currents, the code-4 current and the
+* leakage with both switches off.
 * Three cp instances at code 4 (icp2 = 1, en = 1), each with opa_out and pgate joined, an ideal
 * 10 uA sink on ib_cp standing in for the bias block, and its output held by the source vo through
 * its own 0 V ammeter; static switch levels:
@@ -12,13 +14,15 @@
 * mirrors), so two copies would give the spread between two pumps. Each source sees the same
 * drain voltage (vctrl, through its switch) with up and dn both on as with one of them on, so
 * Iup - Idn is the one that up-only and down-only states would give. The mean (Iup + Idn)/2 =
-* Iup - (Iup - Idn)/2 takes Iup from XU; the spread between instances (~2 %) moves only the
-* denominator, i.e. the figure by ~2 % of itself.
+* Iup - (Iup - Idn)/2 takes Iup from XU; the spread between instances (~0.2 % sigma, 30-sample
+* run) moves only the denominator. (In XU the idle down current has nowhere to go but the dump
+* follower, which cannot source it, so XU's dmp sits near 0 V; its up current, steered to vo, is
+* unaffected.)
 * vo is a staircase, not a .dc sweep: with signoff's ngspice settings (ngbehavior=hsa) every .dc or
 * alter/op point of this high-gain loop restarts with gmin stepping (2.3 min a corner), while a
 * transient carries the solution from step to step. vo starts at VDD-0.5 V (operating point),
 * descends through the window in 24 equal steps of (VDD-1)/24 (33 mV at 1.8 V, <= 41 mV at every
-* corner), each held 3 us (the op-amp loop crosses over at >= 1 MHz), then 0.25 V (8 us) and
+* corner), each held 3 us (the op-amp loop crosses over at >= 1.6 MHz), then 0.25 V (8 us) and
 * 0 V (4 us); each current is read 20 ns before its step ends, so the replica's lag behind a
 * moving vctrl (C_rep*dV/dt) does not enter.
 * Prints: mismatch_pct = max |Iup - Idn| / ((Iup + Idn)/2) * 100 over the 25 window points;

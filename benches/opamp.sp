@@ -1,4 +1,7 @@
-* opamp bench: stability of the pump's matching loop (row opamp_phase_margin), DR-6.
+* ------------------------------------------------------------------------------------------------
+* opamp bench: stability of the pump's matching loop (row opamp_phase_margin)
+* ------------------------------------------------------------------------------------------------
+* Review DR-6.
 * The loop: cp_opamp -> opa_out -> pgate (replica and unit trim gates) -> rep -> cp_opamp.
 * A Tian probe sits in the opa_out-pgate joint: vprb (0 V, opa_out to pgate) and iprb (into opa_out).
 * The loop stays closed at DC; one AC run with the voltage injection and one with the current
@@ -78,6 +81,10 @@ foreach code 1 4 0
     meas ac phv find tph at=ugfv
     if ugfv > 0
       let pmv = 180 + phv
+      * cph unwraps: bring the margin into (-180, 180]
+      if pmv > 180
+        let pmv = pmv - 360
+      end
       let ugm = ugfv / 1e6
       let t0 = tdb[0]
       echo "point code $code vctrl $vx V: pm $&pmv deg, ugf $&ugm MHz, T(1 kHz) $&t0 dB"

@@ -1,266 +1,178 @@
-* cp: op-amp-matched current-steering charge pump (HEIPL)
-* .subckt cp up upb dn dnb icp0 icp1 icp2 en ib_cp vctrl opa_out pgate vdd vss
-*
-* 10 uA units; code = 4*icp2 + 2*icp1 + icp0 units on, code 0 = 8 units (80 uA). Unit groups:
-*   unit 1 on with icp0 or code 0; units 2-3 with icp1 or code 0; units 4-7 with icp2 or code 0;
-*   unit 8 with code 0 only -> 1+2+4+1 = 8 at code 0.
-* Each unit: up side  vdd - enable pfet - [fixed pfet_01v8_lvt (vbp) || trim pfet_01v8_lvt (pgate)] - pd
-*            down side vss - enable nfet - nfet_01v8 source (vbn) - nd
-* and steering: pd goes to vctrl through a transmission gate while up = 1, else through a like
-* transmission gate into the dump node dmp; nd takes from vctrl while dn = 1, else from dmp.
-* The follower cp_buf holds dmp at vctrl, so a source's drain does not jump when it is steered,
-* and no charge is shared with vctrl (a first cut dumped into a 0.7 V diode and into vdd - Vtn
-* and locked with a 700 ps static phase error; dumping into the replica node instead put the
-* idle units into the slow op-amp loop: design notes). The sources never switch off.
-* Replica: two units (separate instances, so that its mismatch averages like the code-4 units')
-* with their steering gates always on, drains on the node rep (with C_rep);
-* the op-amp (cp_opamp) compares rep with vctrl and drives opa_out; pgate (the trim gates) is joined
-* to opa_out at the top level, so that the replica's up current equals its down current with its
-* drain at vctrl, and the units copy it.
-* DR-1: the op-amp only trims. The fixed up source gives 0.93 of the unit (9.3 uA) with the trim off;
-* the trim device adds ~0.7 uA at the matched point (pgate just below ib_cp, its preset). With vctrl
-* below the op-amp's reach (0 V) the replica node stays above vctrl, the op-amp raises pgate to its
-* clamp, and the up current is about the fixed 93 %.
-* ib_cp: diode pfet_01v8_lvt to vdd; bias sinks 10 uA from it. vbn: a copy of that 10 uA into an
-* nfet_01v8 W=8 L=8 diode. These bias diodes stay on while en is low (so do bias and the op-amp's
-* first stage), so the bias lines are settled at enable; en low turns the units, the replica and
-* the op-amp's output stage off and presets opa_out to ib_cp.
-* Matching (30-sample run): sigma(Vth) = A/sqrt(WL) with A = 10.9 mV*um (pfet_01v8_lvt), 3.4 (nfet_01v8),
-* so the sources are large, in strong inversion (gm/ID 5-7): ~0.5 % per unit, ~0.5 % for code 4 vs replica.
-* Sizes: table points quoted below are from a local op-point sweep (build/tables/ was not there yet).
-
+* ----------------------------------------------------------------
+* cp: per-bit current-steering charge pump, op-amp matched (HEIPL)
+* ----------------------------------------------------------------
+* Reasons for the architecture: docs/design-notes.md, "Charge pump, its op-amp and the bias".
 .subckt cp up upb dn dnb icp0 icp1 icp2 en ib_cp vctrl opa_out pgate vdd vss
 
-* ---- enable and code logic (static CMOS, min size: 0.42/0.15 nfet, 0.84/0.15 pfet) ----
+* ---- code logic (static CMOS, min size 0.42/0.15 nfet, 0.84/0.15 pfet; 1.26 in series stacks) ----
+* groups of 1, 2, 4, 1 units: gX = icpX | z for X = 0..2, g3 = z, with z = !(icp0 | icp1 | icp2)
+* (code 0 = all four groups, 8 units); gXb drives the group's up enable, gX its down enable
+* z (node g3) as a pseudo-nmos NOR3: a weak always-on pfet_01v8 W=0.42 L=8 (~0.5 uA when a pin is
+* high, i.e. at every code but 0) against three min nfets; saves two devices of the 110 budget
+XLZP g3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLZN1 g3 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLZN2 g3 icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLZN3 g3 icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL3P g3b g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL3N g3b g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* g0b = !(icp0 | z) (NOR2), g0 = !g0b
+XL0P1 m0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XL0P2 g0b g3 m0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XL0N1 g0b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL0N2 g0b g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL0IP g0 g0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL0IN g0 g0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* g1b = !(icp1 | z) (NOR2), g1 = !g1b
+XL1P1 m1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XL1P2 g1b g3 m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XL1N1 g1b icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1N2 g1b g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1IP g1 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL1IN g1 g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* g2b = !(icp2 | z) (NOR2), g2 = !g2b
+XL2P1 m2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XL2P2 g2b g3 m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XL2N1 g2b icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL2N2 g2b g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL2IP g2 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL2IN g2 g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * enb = !en
-XLI0P enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLI0N enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* z = !(icp0 | icp1 | icp2): code 0 -> all eight units
-XLZP1 z1 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLZP2 z2 icp1 z1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLZP3 z icp2 z2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLZN1 z icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLZN2 z icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLZN3 z icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* g0b = !((icp0 | z) & en) (OAI21), g0 = !g0b
-XLA0P1 a0m icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLA0P2 g0b z a0m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLA0P3 g0b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA0N1 g0b icp0 a0n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA0N2 g0b z a0n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA0N3 a0n en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA0IP g0 g0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA0IN g0 g0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* g1b = !((icp1 | z) & en) (OAI21), g1 = !g1b
-XLA1P1 a1m icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLA1P2 g1b z a1m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLA1P3 g1b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA1N1 g1b icp1 a1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA1N2 g1b z a1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA1N3 a1n en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA1IP g1 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA1IN g1 g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* g2b = !((icp2 | z) & en) (OAI21), g2 = !g2b
-XLA2P1 a2m icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLA2P2 g2b z a2m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XLA2P3 g2b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA2N1 g2b icp2 a2n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA2N2 g2b z a2n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA2N3 a2n en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA2IP g2 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLA2IN g2 g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* g3b = !(z & en) (NAND2), g3 = !g3b
-XLB3P1 g3b z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLB3P2 g3b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLB3N1 g3b z b3n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLB3N2 b3n en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLB3IP g3 g3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLB3IN g3 g3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- bias ----
-* ib_cp diode: pfet_01v8_lvt W=28 L=8 at 10 uA (tt table L=8: vsg ~0.82 V, gm/ID ~6; ss -40 C: vsg ~1.0 V,
-* so ib_cp stays >= 0.6 V, inside bias's 0.4 V compliance); in series an enable pfet as in every unit
-XBPE0 bs0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XBPD0 ib_cp ib_cp bs0 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
-* copy of the 10 uA into the nfet diode that sets vbn
-XBPE1 bs1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XBPM1 vbn ib_cp bs1 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
-* vbn diode: nfet_01v8 W=8 L=8 at 10 uA (tt table L=8: vgs ~0.82 V, gm/ID ~7), enable nfet in series as in the units
-XBND0 vbn vbn bs2 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XBNE0 bs2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* en low: vbn to vss (off), op-amp output (and so the trim gates) to vdd (pfet L=0.35: low leakage when on)
-* en low: the op-amp's output stage is off and a transmission gate presets opa_out (so pgate) to
-* ib_cp, where the trim devices carry 1.6/28 of a unit, near their matched point (~1.5 uA);
-* the op-amp then starts within ~0.15 V of its operating point instead of slewing from vdd at its
-* ~0.35 V/us (the slew that its compensation fixes), which left the loop unmatched for over 3 us
-* (design notes). L=0.35 keeps the gate's leakage low at 125 C.
-XBPU1 opa_out en ib_cp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBPU2 opa_out enb ib_cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* clamp: opa_out cannot rise more than about one lvt threshold above ib_cp (trim then nearly off,
-* up current the fixed 93 %, DR-1). While vctrl is still below the op-amp's range early in
-* acquisition the op-amp rails its output high; unclamped it reached 1.76 V at tt and took
-* ~2.5 us to slew back at ~0.35 V/us (design notes). W=2 L=0.5 sinks the second stage's 7.5 uA
-* with little overdrive; it is off at the matched point (pgate below ib_cp).
-XCLP vss ib_cp opa_out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- bias (alive while en is low: only the units' cascode gates are switched) ----
+* vbp: pfet_01v8_lvt diode W=104 L=8 at the bench's 10 uA (0.1 uA/um: vsg 0.83 / 0.65 / 0.43 V at ss / tt / ff,
+* operating points of a probe run): the up sources copy it; W=104 (not 52) cuts Vdsat by 1.4 for the 0.5 V
+* of up headroom
+XBD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=104 l=8 ad=30.16 as=30.16 pd=208.6 ps=208.6
+* ib_cp (the pin) = vcp, the up cascodes' gate: vbp - 10 uA x RBP (~0.22 V); the source drains then sit
+* ~0.25 V below vdd, leaving the cascode and switch ~0.25 V at the top of the window (ib_cp >= 0.5 V at ss)
+XRBP vbp ib_cp vss sky130_fd_pr__res_high_po_0p35 l=24
+* vbn: copy of the 10 uA into an nfet_01v8 W=15 L=8 diode (0.67 uA/um; W=15, not 16, makes up for the
+* units' lower Vds: code 4 gave 37.7 uA with W=16 L=8 copies of a W=16 diode, cp bench at tt); vcn, the down
+* cascodes' gate, is 10 uA x RCN (~0.36 V) above it
+XBC vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=104 l=8 ad=30.16 as=30.16 pd=208.6 ps=208.6
+XRCN vcn vbn vss sky130_fd_pr__res_high_po_0p35 l=40
+XBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* the units' cascode gates follow en: vcpu = en ? ib_cp : vdd, vcnu = en ? vcn : vss (units off while en
+* is low; the replica keeps its own gates, so the matching loop runs and holds rep at vref)
+XGPN vcpu en ib_cp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPP vcpu en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGNP vcnu enb vcn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGNN vcnu enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 2 pF on each cascode bias line where it is made (cap_mim_m3_1 32x32 um): the switched nodes swing ~0.3 V
+* at each steering event and kick the cascode gates through Cgd; undecoupled, the lines (~50 kOhm) took
+* nanoseconds to recover (pfd_cp gain 45 uA at tt). Not on the gated lines vcpu, vcnu themselves: 1 pF there
+* had to be charged through the pass devices from ib_cp and vcn at each enable, upset the replica and railed
+* pgate (1.73 V at tt, scratch ramp transient)
+XCVCP ib_cp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCVCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* vref ~0.44 VDD (0.71 / 0.79 / 0.87 V at ss / tt / ff): the op-amp compares rep with max(vctrl, vref), so the
+* loop stays closed and matched while vctrl is low (review RR-2). Bounds: its nfet pair's tails need ~0.2 V
+* at ss (at 0.42 VDD with a W=4 pair the tails went into triode, shunted RS and tripled Gm: 51 deg, opamp
+* bench), and vref must stay ~0.1 V below the lock point, where the parallel input still adds
+* nVt ln(1 + exp((vref - vctrl)/nVt)) to the comparison (at 0.47 VDD: rep 17 mV above vctrl at tt)
+* 224k + 176k, 4.5 uA
+XRV1 vdd vref vss sky130_fd_pr__res_high_po_0p35 l=245
+XRV2 vref vss vss sky130_fd_pr__res_high_po_0p35 l=193
 
-* ---- replica branch (two units, steering gates always on, drains on rep) ----
-* enables: the unit's enable pfet W=8 L=0.35 (drop ~10 mV; not L=0.15: that pfet leaks ~40 nA/um off at
-* ff, 125 C, into the disabled units' trim devices and so into vctrl) and nfet W=2 L=0.15, on with en
-* up: fixed pfet_01v8_lvt W=26 L=8 = 0.93 x the diode's 28/8 (9.3 uA; W*L 208 um2: sigma(I) ~0.45 %;
-* 0.86 in the first cut put the matched pgate 0.2 V below the preset, a 0.5-1 us slew: design notes);
-* trim pfet_01v8_lvt W=1.6 L=8: ~0.7 uA at the matched point (pgate just below ib_cp), ~+5 uA full on (pgate 0)
-* steering: pfet_01v8 W=8 L=0.25 (vsg >= 1.2 V at ss when vctrl is high; L=0.25 for leakage) || nfet_01v8_lvt W=2 L=0.35 (low vctrl);
-* dump: a transmission gate into dmp like the output one (pfet W=8 L=0.25 || nfet_01v8_lvt W=2 L=0.35). Down: nfet_01v8 W=8 L=8 (vgs ~0.82 V, gm/ID ~7, W*L 64 um2: sigma(I) ~0.3 %),
-* steering nfet_01v8_lvt W=4 L=0.35 || pfet_01v8 W=8 L=0.25, dump the same transmission gate from dmp.
-* Replica copies of the dump switches are held off, for equal drain parasitics.
-XPR1E psR1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR1F pdR1 ib_cp psR1 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XPR1T pdR1 pgate psR1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XPR1SP rep vss pdR1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR1SN rep vdd pdR1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR1DP rep vdd pdR1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR1DN rep vss pdR1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR1E nsR1 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR1F ndR1 vbn nsR1 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XNR1SN rep vdd ndR1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR1SP rep vss ndR1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XNR1DN rep vss ndR1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR1DP rep vdd ndR1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR2E psR2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR2F pdR2 ib_cp psR2 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XPR2T pdR2 pgate psR2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XPR2SP rep vss pdR2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR2SN rep vdd pdR2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR2DP rep vdd pdR2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XPR2DN rep vss pdR2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR2E nsR2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR2F ndR2 vbn nsR2 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XNR2SN rep vdd ndR2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR2SP rep vss ndR2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XNR2DN rep vss ndR2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR2DP rep vdd ndR2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* C_rep: 3 pF (cap_mim_m3_1 38x38 um) makes rep an integrator 2*gm_trim/(s*C_rep) near the loop's
-* crossover (1.4-2.3 MHz over corners, codes and window; PM >= 73 deg)
-XCREP rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-* the matching op-amp: rep non-inverting, vctrl inverting; bias lines of this pump
-XOPA rep vctrl opa_out ib_cp vbn en vdd vss cp_opamp
-* the dump node: held at vctrl by the follower; C_dmp 1 pF (cap_mim_m3_1 22x22 um) absorbs the
-* up/down skew at each reset overlap (40 uA x 10 ps = 0.4 fC: 0.4 mV) between the follower's corrections
+* ---- replica unit (one unit; always on; drains on rep) ----
+* the same devices as a one-unit group, enables and switches held on, so that its cascode drains sit
+* where a unit's do (the switch drops reach 0.1-0.4 V at ss) and the matching does not rest on the
+* cascodes' output resistance
+XRPE sur vss vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRPF aur vbp sur vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 ad=27.26 as=27.26 pd=188.6 ps=188.6
+XRPT aur pgate sur vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRPC pur ib_cp aur vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRPSP rep vss pur vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XRPSN rep vdd pur vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNE sdr vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRNS bdr vbn sdr vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRNC pnr vcn bdr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNSN rep vdd pnr vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* C_rep 0.5 pF (cap_mim_m3_1 15x15 um)
+XCREP rep vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* the matching op-amp: rep non-inverting; vctrl and vref inverting (the larger wins)
+XOPA rep vctrl vref opa_out vbn vdd vss cp_opamp
+* dump node held at vctrl by the follower; C_dmp 4 pF (cap_mim_m3_1 45x45 um): the follower's dominant pole
+* (crossover 0.9-7 MHz over corners, codes and window; margin >= 88 deg, follower bench), and 40 uA x 300 ps
+* moves dmp only 3 mV while a long up or down pulse takes half its load away
 XDB vctrl dmp vbn vdd vss cp_buf
-XCDMP dmp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCDMP dmp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* ---- eight units, separate instances so that each draws its own mismatch ----
-* (same devices as a replica unit; the steering gates are up/upb and dn/dnb, the dumps upb and dnb)
-* unit 1 (group g0)
-XP1E ps1 g0b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP1F pd1 ib_cp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP1T pd1 pgate ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP1SP vctrl upb pd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP1SN vctrl up pd1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1DP dmp up pd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP1DN dmp upb pd1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1E ns1 g0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1F nd1 vbn ns1 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN1SN vctrl dn nd1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1SP vctrl dnb nd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN1DN dmp dnb nd1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1DP dmp dn nd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* unit 2 (group g1)
-XP2E ps2 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP2F pd2 ib_cp ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP2T pd2 pgate ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP2SP vctrl upb pd2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP2SN vctrl up pd2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2DP dmp up pd2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP2DN dmp upb pd2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2E ns2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2F nd2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN2SN vctrl dn nd2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2SP vctrl dnb nd2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN2DN dmp dnb nd2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2DP dmp dn nd2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* unit 3 (group g1)
-XP3E ps3 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP3F pd3 ib_cp ps3 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP3T pd3 pgate ps3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP3SP vctrl upb pd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP3SN vctrl up pd3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3DP dmp up pd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP3DN dmp upb pd3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN3E ns3 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN3F nd3 vbn ns3 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN3SN vctrl dn nd3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN3SP vctrl dnb nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN3DN dmp dnb nd3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN3DP dmp dn nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* unit 4 (group g2)
-XP4E ps4 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP4F pd4 ib_cp ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP4T pd4 pgate ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP4SP vctrl upb pd4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP4SN vctrl up pd4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4DP dmp up pd4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP4DN dmp upb pd4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4E ns4 g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4F nd4 vbn ns4 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN4SN vctrl dn nd4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN4SP vctrl dnb nd4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN4DN dmp dnb nd4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN4DP dmp dn nd4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* unit 5 (group g2)
-XP5E ps5 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP5F pd5 ib_cp ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP5T pd5 pgate ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP5SP vctrl upb pd5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP5SN vctrl up pd5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP5DP dmp up pd5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP5DN dmp upb pd5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN5E ns5 g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN5F nd5 vbn ns5 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN5SN vctrl dn nd5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN5SP vctrl dnb nd5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN5DN dmp dnb nd5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN5DP dmp dn nd5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* unit 6 (group g2)
-XP6E ps6 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP6F pd6 ib_cp ps6 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP6T pd6 pgate ps6 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP6SP vctrl upb pd6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP6SN vctrl up pd6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP6DP dmp up pd6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP6DN dmp upb pd6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN6E ns6 g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN6F nd6 vbn ns6 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN6SN vctrl dn nd6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN6SP vctrl dnb nd6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN6DN dmp dnb nd6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN6DP dmp dn nd6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* unit 7 (group g2)
-XP7E ps7 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP7F pd7 ib_cp ps7 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP7T pd7 pgate ps7 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP7SP vctrl upb pd7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP7SN vctrl up pd7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP7DP dmp up pd7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP7DN dmp upb pd7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN7E ns7 g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN7F nd7 vbn ns7 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN7SN vctrl dn nd7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN7SP vctrl dnb nd7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN7DN dmp dnb nd7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN7DP dmp dn nd7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* unit 8 (group g3)
-XP8E ps8 g3b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP8F pd8 ib_cp ps8 vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XP8T pd8 pgate ps8 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XP8SP vctrl upb pd8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP8SN vctrl up pd8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP8DP dmp up pd8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP8DN dmp upb pd8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN8E ns8 g3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN8F nd8 vbn ns8 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN8SN vctrl dn nd8 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN8SP vctrl dnb nd8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XN8DN dmp dnb nd8 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN8DP dmp dn nd8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* ---- PFD line loads ----
+* the switches load up, upb, dn, dnb unequally (18.8, 9.6, 3.5, 5.5 fF at code 0, idle, tt: AC run);
+* MIM caps bring each line near 19 fF, so that the PFD's identical drivers give matched edges
+* (with bare loads dn rose 17 ps before up at the pump: -0.7 fC a cycle, pfd_cp at tt)
+XCLUB upb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCLDN dn vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCLDB dnb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
+* ---- unit groups: one set of devices a group, widths in proportion to its units ----
+* each group device is one device of k fingers of the unit width (nf = k): the kit's models bin by finger
+* width, so a group and the replica share one bin (k x W in one finger gave 1.3-2 % of mismatch)
+* up:   enable pfet_01v8 W=16/unit L=0.35 (drop ~8 mV; L=0.35 leaks little when off at ff, 125 C)
+*       fixed source pfet_01v8_lvt W=94/unit L=8 (0.904 of the diode) || trim pfet_01v8_lvt W=3/unit L=4 on pgate
+*       cascode pfet_01v8_lvt W=6/unit L=0.5 on vcpu; switched node pu (~18 fF at group 2, estimated)
+*       switches: transmission gates pfet_01v8_lvt 0.8/unit L=0.35 || nfet_01v8_lvt 0.42/unit, L=0.15, to vctrl (up) or dmp
+* down: enable nfet_01v8 W=3/unit L=0.25; source nfet_01v8 W=16/unit L=8 on vbn; cascode nfet_01v8 W=2/unit
+*       L=0.5 on vcnu; switched node pn; switches nfet_01v8_lvt W=0.6/unit L=0.15 to vctrl (dn) or dmp (one
+*       device covers the window: at high vctrl it runs saturated and pn settles ~0.35 V lower, where the
+*       source and cascode still have room)
+* group 0: 1 unit (10 uA)
+XPE0 su0 g0b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPF0 au0 vbp su0 vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 ad=27.26 as=27.26 pd=188.6 ps=188.6
+XPT0 au0 pgate su0 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPC0 pu0 vcpu au0 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPOP0 vctrl upb pu0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPON0 vctrl up pu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDP0 dmp up pu0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPDN0 dmp upb pu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE0 sd0 g0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNS0 bd0 vbn sd0 vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC0 pn0 vcnu bd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNON0 vctrl dn pn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNDN0 dmp dnb pn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* group 1: 2 units (20 uA)
+XPE1 su1 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=6.96 as=6.96 pd=48.87 ps=48.87
+XPF1 au1 vbp su1 vdd sky130_fd_pr__pfet_01v8_lvt w=188 l=8 nf=2 ad=40.89 as=40.89 pd=282.9 ps=282.9
+XPT1 au1 pgate su1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XPC1 pu1 vcpu au1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
+XPOP1 vctrl upb pu1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 nf=2 ad=0.348 as=0.348 pd=3.27 ps=3.27
+XPON1 vctrl up pu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13
+XPDP1 dmp up pu1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 nf=2 ad=0.348 as=0.348 pd=3.27 ps=3.27
+XPDN1 dmp upb pu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13
+XNE1 sd1 g1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XNS1 bd1 vbn sd1 vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=6.96 as=6.96 pd=48.87 ps=48.87
+XNC1 pn1 vcnu bd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+XNON1 vctrl dn pn1 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=2 ad=0.261 as=0.261 pd=2.67 ps=2.67
+XNDN1 dmp dnb pn1 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=2 ad=0.261 as=0.261 pd=2.67 ps=2.67
+* group 2: 4 units (40 uA)
+XPE2 su2 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=4 ad=11.6 as=11.6 pd=81.45 ps=81.45
+XPF2 au2 vbp su2 vdd sky130_fd_pr__pfet_01v8_lvt w=376 l=8 nf=4 ad=68.15 as=68.15 pd=471.5 ps=471.5
+XPT2 au2 pgate su2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45
+XPC2 pu2 vcpu au2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45
+XPOP2 vctrl upb pu2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=4 ad=0.58 as=0.58 pd=5.45 ps=5.45
+XPON2 vctrl up pu2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55
+XPDP2 dmp up pu2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=4 ad=0.58 as=0.58 pd=5.45 ps=5.45
+XPDN2 dmp upb pu2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55
+XNE2 sd2 g2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45
+XNS2 bd2 vbn sd2 vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=4 ad=11.6 as=11.6 pd=81.45 ps=81.45
+XNC2 pn2 vcnu bd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+XNON2 vctrl dn pn2 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.45 ps=4.45
+XNDN2 dmp dnb pn2 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.45 ps=4.45
+* group 3: 1 unit (10 uA)
+XPE3 su3 g3b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPF3 au3 vbp su3 vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 ad=27.26 as=27.26 pd=188.6 ps=188.6
+XPT3 au3 pgate su3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPC3 pu3 vcpu au3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPOP3 vctrl upb pu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPON3 vctrl up pu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDP3 dmp up pu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPDN3 dmp upb pu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE3 sd3 g3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNS3 bd3 vbn sd3 vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC3 pn3 vcnu bd3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNON3 vctrl dn pn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNDN3 dmp dnb pn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends cp

@@ -29,6 +29,28 @@ Figures name the run that made them.
   The PFD's power with this load is 0.19–0.31 mW against its 0.05 mW budget; both budgets stay
   open (they are the plan's, not rows).
 
+- **Rebuilt for 30 fF a line (review R-6).** The rebuilt pump puts at most 30 fF of switch gates
+  on each of up, upb, dn, dnb, so the taper went: each half is now a TSPC flop, a transmission
+  gate and an inverter, and one driver per output (38 MOSFETs, was 58). `signoff sim
+  signoff/heipl.toml pfd --corner C` with 30 fF a line: reset 194 / 264 / 172 ps, power 35.8 /
+  28.3 / 49.2 µW, least swing during the overlap 95.5 / 93.0 / 96.7 % of vdd, step gains 54 / 56 /
+  51 ps, complements within 1.6 / 16.7 / 8.9 ps (tt / ss / ff).
+- **AND at the outputs: reset 363 / 537 / 285 ps (tt / ss / ff), step gain 34–39 ps.** The first sizes
+  (0.84/2.1 drivers) took the AND from up and dn themselves. After the trigger the loop still
+  ran through the stack, the y pull-up, the transmission gate and the driver, and the series
+  AND sat on the slow output edges, so a 50 ps step grew the pulse by only 39 / 34 ps (same
+  command, tt / ss). Fix: the AND takes the inputs of the upb/dnb drivers (one stage before
+  the outputs, fast edges): gains 51–56 ps.
+- **Equal drivers: up peaked at 71–84 % of vdd at ss** for resets of 190–240 ps (exploration
+  runs, build/sim-pfd/sweep.py: plain ngspice on the corner headers that signoff wrote). The AND
+  input rose well before up, whose rise goes through the gate and a pfet that is slow at ss,
+  1.62 V, −40 °C. Fix: skewed drivers, the set edges strong (up pfet 5, upb nfet 2.2), the reset
+  edges weaker (up nfet 1.0, upb pfet 2.8): the overlap stretches instead of the swing being cut.
+- **Still open: reset 264 ps at ss** (limit 200). The stack step holds 59–74 ps from ff to ss,
+  but the two pfet rises in the loop (the AND input and y) are 2.3 times slower at ss than at ff.
+  A shorter ss pulse cuts up's swing (245 ps: 88 %, sweep runs); pfet steps twice as fast need
+  about twice the internal capacitance, and the power at ff is already 49.2 µW of 50.
+
 ## Divider in the transistor run
 
 - **fb 1 ns late.** d_cosim's own output delay defaults to 1 ns, like the bridges'. Fix:
@@ -129,3 +151,78 @@ Figures name the run that made them.
   steadily one way and then correcting at once, as if small phase errors moved no charge; 41 /
   11 / 45 good cycles in all at tt / ss / ff. Not yet explained; the next runs should save the
   pump's output current and pgate through a whole wander period. The lock row stays open.
+
+### Per-bit rebuild (helper "pump", after the review of the first landing)
+
+- **The rebuild.** Groups of 1, 2, 4 and 1 units, each one device per function (fingers, not
+  copies): up = enable pfet, fixed pfet_01v8_lvt source on vbp, trim on pgate, lvt cascode,
+  transmission gates to vctrl and to dmp; down = enable, source, cascode, one nfet_01v8_lvt switch
+  each way. One replica unit, the two-stage Miller op-amp fed max(vctrl, vref) by a parallel
+  input device, and the five-device follower: 109 MOSFETs (206 before). The loop stays closed
+  while en is low (only the units' cascode gates are switched), so rep sits at vref and pgate at
+  its matched value when en rises.
+- **pfet_01v8_lvt has a minimum L of 0.35 um.** The first netlist (L = 0.15 switches) did not load.
+- **Systematic 1.3-2 % mismatch from the kit's width bins.** A group's device of width k x W
+  (nf = 1) falls in another model bin than the replica's W, so group and replica differ by more
+  than any drain-voltage effect (pdev probe runs at three corners: down > up by 0.5-0.8 uA at
+  code 4). Fix: each group device is one device of k fingers of the unit width (nf = k): 0.03-0.3 %.
+- **Down sources at the edge of triode** (nfet_01v8 W=8 L=8 at 1.25 uA/um, Vds 0.27 V): 14 mV
+  between a unit's and the replica's source drain gave ~2 %. Fix: W=16 per unit (Vov / 1.4) and
+  vcn 0.36 V above vbn; the replica also carries a unit's switches held on (the up switch drop
+  reached 0.4 V at ss), so its drains sit where a unit's do.
+- **7 of 30 mismatch samples out (worst 184 %)** in the first 30-sample run (tt): at the top of
+  the window the op-amp's random offset put rep above vctrl, the replica's up cascode left
+  saturation and the loop railed pgate low, where the trim has full authority. Estimated cause:
+  the op-amp's mirror (pfet_01v8_lvt W=2 L=0.5) mismatch over the degenerated stage's low Gm
+  (~160 mV sigma). Fix: mirror W=4 L=4, Gm 8 uS, Rz 150k; a wider up switch pfet and 0.2 V less
+  on the up sources for cascode headroom. Then all 30 samples held: worst 1.72 %
+  (`signoff sim signoff/heipl.toml cp --corner tt_1v80_27 --samples 30`).
+- **Follower margin read 52.8 deg at ss, code 0** (C_dmp 2 pF; 62 deg at tt with 1 pF), and C_dmp
+  went to 4 pF. The figure was the bench's error: it takes T = H/(1-H) from the closed-loop
+  response vctrl -> dmp, and with opa_out joined to pgate the op-amp carried vctrl to the idle
+  units' trims and so to dmp, about half the follower's own gm. With pgate held for AC (1 H to
+  opa_out, 1 F to ground) the margin is 88 deg at every corner (follower bench); 4 pF stays, for
+  a 3 mV droop of dmp under a 300 ps pulse.
+- **Unequal PFD line loads made up/dn skew.** The switches load up, upb, dn, dnb with 18.8, 9.6,
+  3.5 and 5.5 fF (AC run, code 0, tt); with the PFD's identical drivers dn rose 17 ps before up
+  at the pump (-1.4 fC a cycle at zero offset). MIM caps bring each line to ~17-19 fF: -0.65 fC,
+  offset 19 ps (pfd_cp at tt).
+- **pfd_cp gain 44.6-45.2 uA against 40** (tt): the slope differed by side (44.6 uA with fb
+  leading, 39.8 with ref leading) although the down pulse grew 205.8 ps for 200 ps of offset and
+  delivered 40.5 uA in a two-copy probe run. The gated cascode lines (vcpu, vcnu: high-impedance,
+  fed through pass devices) are kicked through the cascodes' Cgd by the ~0.3 V swing of the
+  switched nodes at each event. 1 pF MIM on each gave 41.1 uA, offset 18.9 ps (pfd_cp at tt), but
+  had to be charged through the pass devices at each enable: the replica's bias dipped and pgate
+  railed to 1.73 V (scratch ramp transient, tt). Fix: 2 pF on ib_cp and vcn, where the lines are
+  made, instead.
+- **Op-amp offset 72 mV at ff, 125 C**: the second-stage pfet (W=4 L=0.5) and the mirror (L=4) part
+  in threshold at ff, so o1 rests away from d2 and rep sat 72 mV below vref while en was low.
+  Fix: second stage at the mirror's L-class and twice its W/L (W=4 L=1, mirror W=8 L=4): 2.4 mV.
+  (W=2 L=1 halved gm2 and the margin fell to 51 deg at ss.)
+- **Op-amp margin 51 deg at ss for vctrl 0.5-0.7 V** (crossover 13 MHz, against 3 MHz higher up):
+  with vref = 0.42 VDD (0.68 V at ss) the nfet pair's tails went into triode, shunted RS and
+  tripled the stage's Gm. vref = 0.47 VDD (0.76 V at ss) gave 71 deg, but sat 50 mV under the
+  lock point at tt, where the parallel vref device still shares the tail (soft maximum): rep
+  settled 17 mV above vctrl (scratch ramp transient). Fix: input pair W=16 (weak inversion, 48 mV
+  less Vgs) and vref = 0.44 VDD: rep 2-3 mV above vctrl at tt.
+- **Matching loop tail after a ramp** (open): with vctrl ramped 0 -> 0.9 V in 1 us (tt, scratch
+  transient, up held on), |rep - vctrl| stays under 10 mV only 0.73 us after the ramp ends; the
+  Miller zero (Rz Cc = 0.36 us) leaves a slow doublet. Moving the zero up costs margin at ff and
+  ss (59 deg with C_rep 0.2 pF and Rz 100k). The lock bench's match_lag_us will tell whether it
+  matters in a real acquisition, where vctrl does not stop abruptly.
+- **Open: static phase offset at ff, 125 C** (pfd_cp: 56 ps, q0 -2.3 fC a cycle; tt 16 ps, ss
+  -16 ps). A one-copy probe at zero offset (ff) shows the present PFD's dn falling 17 ps after up
+  (0.7 fC) and its complementary outputs apart by 8-25 ps (upb 13-25 ps after up); the rest
+  (~1.5 fC) is the pump's switch feedthrough under that skew. The PFD is being redesigned for the
+  lighter load; the figure should be taken again with it before the pump is changed.
+  Tried: down switches at the minimum width (0.42 um a unit) moved q0 by only +0.3 fC at ff
+  (one-copy probe); not kept.
+- **Switched nodes** (estimated by hand from the kit's junction and overlap parameters, not
+  simulated): group 2's up node ~15-19 fF (cascode drain ~8-12 fF of it), its down node ~10 fF;
+  the PFD lines carry 17-19 fF each (AC run at tt, code 0).
+- Figures of this cut (schematic; `signoff sim build/scratch/pump.toml cp opamp follower --samples 0
+  --corner C` and `... pfd_cp --corner C`, tt / ss / ff): mismatch 0.31 / 0.27 / 0.67 %, worst
+  of 30 samples 1.27 % (tt); icp 40.2 / 39.8 / 40.2 uA; leakage 0.56 / 0.46 / 0.43 nA; op-amp
+  margin 65.4 / 69.5 / 60.3 deg at >= 2.4 / 3.1 / 1.7 MHz; follower 88 deg, offset over the lock
+  range (0.7-1.1 V) <= 2.5 / 7.4 / 6.6 mV (window: 7.8 / 8.3 / 11.9 mV, at 0.5 V); pfd_cp gain
+  41.4 / 42.8 / 41.5 uA, offset 16 / -16 / 56 ps.

@@ -51,6 +51,59 @@ Figures name the run that made them.
   A shorter ss pulse cuts up's swing (245 ps: 88 %, sweep runs); pfet steps twice as fast need
   about twice the internal capacitance, and the power at ff is already 49.2 µW of 50.
 
+### Second pass: the 20 fF load, the ss reset, the ff offset
+
+Outcome: the 42-device circuit described below met the reset pulse at every corner but moved the
+PFD/pump offset further out (three rows of the pfd_cp bench missed instead of one), and the lock
+runs had been made with the 38-device circuit, so the 38-device circuit stays in circuits/pfd.spice
+(the 42-device netlist is not in the project). The bench keeps the 20 fF load and the 30 fF check.
+
+- **The bench loaded the PFD with 30 fF; the pump presents 17-19 fF a line.** benches/pfd.sp now
+  loads its copies with 20 fF and keeps a fourth copy at 30 fF (figures with suffix 30). The
+  38-device circuit at 20 fF: reset 194.6 / 274.0 / 169.0 ps, swing 101.2 / 102.1 / 100.5 %
+  (`signoff sim signoff/heipl.toml pfd --corner C --out build/sim-pfd2/base_C`, tt / ss / ff).
+  The lighter load made the ss pulse longer (264 ps at 30 fF): the outputs rise sooner, the reset
+  loop does not move.
+- **Reset 274 ps at ss: two pfet steps in the loop that nothing cancelled.** Step delays (50 %
+  crossings, exploration runs build/sim-pfd2/ex.py on signoff's corner headers, ss / ff): r rise
+  (xi_p) and AND 161 / 97, y rise (xm3) 86 / 38, yt rise through the TG (its pfet) 53 / 22,
+  up fall 110 / 76, minus the up-rise path (TG fall 46 / 26, xo_p 90 / 38). r's rise cancels
+  against xo_p's, but the y rise and the TG's rising pass stayed, each 2.3-2.4x slower at ss.
+  Wider xi_p / xm3 gave only 237 / 146 ps (r waits for y to fall below vdd - |Vtp| at ss).
+  Tried (not kept, see the outcome above): both outputs from r: o = not(not r) through an inverter and its driver, ob = not r through
+  the TG and its driver, so each output edge is one pfet and one nfet step and only the y rise is
+  left uncancelled: 203 / 140 ps (ss / ff). Then xm3 as pfet_01v8_lvt 4/0.35 (lower threshold,
+  longer channel: the y rise spreads less; no static leak, it is off only while y is high or during
+  a pulse) and a faster AND (1.6/0.22): 179.3 / 153.5 ps, 42 MOSFETs (`signoff sim
+  signoff/heipl.toml pfd --corner C --out build/sim-pfd2/C`).
+  Tried and dropped (exploration runs): an AND of L = 0.5 tracks (95 / 104 ps) but lengthens
+  everything; xi_p as pfet_01v8_lvt brings ss and ff within 20 ps but leaks ~1 uA/um at ff,
+  125 C (L = 0.35; 0.21 at L = 0.5, op run) and its gate load took the ff power to 56-61 uW.
+- **Open: at 30 fF, upb's trough at ss is 0.32 V (80.4 % swing)** (same run; 99.2 % at 20 fF).
+  xob_n 3 with xo_p 6 lifts it to 90 % but costs 51 uW at ff and puts upb's fall 19 ps before up's
+  rise at ff (exploration runs); left for the real 20 fF load.
+- **Open, off the row's corners: reset 113 ps at ff, -40 C, 1.98 V** (195 ps at ff, 125 C, 1.62 V;
+  189 at ss, 125 C, 1.98 V; exploration runs on signoff's ff and ss headers with temp and vdd
+  changed, build/sim-pfd2/ex.py). The long-L and lvt steps gain most when cold and at full supply.
+- **pfd_cp with the 42-device PFD: offset -32.5 / +14.1 / -70.1 ps, gain 42.6 / 48.9 / 39.0 uA**
+  (tt / ss / ff; `signoff sim signoff/heipl.toml pfd_cp --corner C --out build/sim-pfd2/cp_C`),
+  against 16.3 / -15.7 / 56.1 ps and 41.4 / 42.8 / 41.5 uA with the 38-device one. At ss the
+  charge against offset is steeper near zero (61 uA between -30 and +30 ps, 46 uA from -300 to
+  -100). Saved nodes of a one-copy probe (PFD and pump at zero offset, vctrl held at vdd/2:
+  build/sim-pfd2/probe_C/run.sp and pr.py, plain ngspice on signoff's headers) put all the net
+  charge within 0.7 ns of the edge: -2.22 fC a cycle at ff with the old PFD, +2.31 with the new.
+  In 50 ps bins the old PFD lost -4.7 fC while both pulses were on (the up current came late
+  against its line) and the new one only +0.2; the new one's +2.3 fC comes at
+  the end of the pulse (+2.85 fC in the 50 ps after up falls, then -1.45) although dn falls 11 ps
+  after up: the vctrl-side up gate (group 2's lvt pfet, 3.2/0.35, beside a 1.68/0.15 nfet) gives
+  its channel charge to vctrl as it turns off (estimated, not separated by a run). The ff figure
+  barely moves with the PFD's edges or the pump's padding (probe runs at ff: pulse 142-194 ps
+  2.2-2.3 fC; xo_n 1.0-2.2 2.3-2.6; xob_n/xob_p 2.1-2.7; XCLUB 0 / 2 / 3.5 / 5 um: 3.2 / 2.3 / 1.9 /
+  3.1 fC; XCLDN, XCLDB 1.5 or 3.2: 2.4 fC), so the padding caps were left as they are. Open: the
+  cancellation belongs in the pump's up switch (a half-size dummy or equal charge on both sides),
+  which is not this helper's file. A weaker TG in the PFD (0.42/0.84) brought ff to +1.36 fC and tt
+  to +0.75 but ss to -3.3 fC (upb 64 ps late at ss; probe runs): not kept.
+
 ## Divider in the transistor run
 
 - **fb 1 ns late.** d_cosim's own output delay defaults to 1 ns, like the bridges'. Fix:
@@ -226,3 +279,23 @@ Figures name the run that made them.
   margin 65.4 / 69.5 / 60.3 deg at >= 2.4 / 3.1 / 1.7 MHz; follower 88 deg, offset over the lock
   range (0.7-1.1 V) <= 2.5 / 7.4 / 6.6 mV (window: 7.8 / 8.3 / 11.9 mV, at 0.5 V); pfd_cp gain
   41.4 / 42.8 / 41.5 uA, offset 16 / -16 / 56 ps.
+
+## Whole circuit: the lock after the per-bit pump
+
+- **The loop locks at every corner** with the per-bit pump, its degenerated op-amp fed
+  max(vctrl, vref) and the rebuilt PFD (`python3 -m heipl.lockbench --corner C --n 6`, this
+  session, pump of 8e317f4): lock 1.81 / 1.91 / 1.35 µs at tt / ss / ff, acquisition 0.69 / 0.81 /
+  1.05 µs, static phase offset +23 / +11 / +56 ps, 147k / 144k / 148k time points. N = 5 at
+  60 MHz, tt: 1.81 µs (150k points). The first landing's phase wander is gone: the dump node stays
+  within 1-7 mV of vctrl once frequency is acquired (saved nodes of the same runs), against
+  −21 to +35 mV before.
+- **The matching loop settles late although the lock does not wait for it** (same runs, reference-
+  cycle means of rep − vctrl): while vctrl climbs during acquisition the replica node follows only
+  through trim current into C_rep, so the op-amp pulls pgate 0.2–0.35 V off its matched value
+  (tt: 0.79–0.89 V against 1.023 V); afterwards only its integrating path (the Miller zero near
+  0.45 MHz) brings it back, and rep − vctrl decays from +66 mV (tt, 1.24 µs) or +105 mV (ff,
+  1.16 µs) with a 0.35 µs time constant. Under it lies a floor of +6.7 mV at tt and +12.5 mV at ff:
+  the parallel vref input (0.44 VDD) still shares its tail when vctrl is only 65–75 mV above it,
+  most at 125 °C. match_lag_us 1.74 / 1.32 µs at tt / ss; at ff the 10 mV match never holds. The
+  cascoded sources make the phase almost blind to it (dmp − vctrl 1–7 mV), which is why the loop
+  locks; the row `match_settling` stays open until the loop is mended.

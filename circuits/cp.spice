@@ -67,14 +67,18 @@ XGNN vcnu enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * pgate (1.73 V at tt, scratch ramp transient)
 XCVCP ib_cp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCVCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* vref ~0.44 VDD (0.71 / 0.79 / 0.87 V at ss / tt / ff): the op-amp compares rep with max(vctrl, vref), so the
-* loop stays closed and matched while vctrl is low (review RR-2). Bounds: its nfet pair's tails need ~0.2 V
-* at ss (at 0.42 VDD with a W=4 pair the tails went into triode, shunted RS and tripled Gm: 51 deg, opamp
-* bench), and vref must stay ~0.1 V below the lock point, where the parallel input still adds
-* nVt ln(1 + exp((vref - vctrl)/nVt)) to the comparison (at 0.47 VDD: rep 17 mV above vctrl at tt)
-* 224k + 176k, 4.5 uA
-XRV1 vdd vref vss sky130_fd_pr__res_high_po_0p35 l=245
-XRV2 vref vss vss sky130_fd_pr__res_high_po_0p35 l=193
+* vref (0.77 / 0.75 / 0.74 V at ss / tt / ff, stand-in runs, build/sim-match): the op-amp compares rep with
+* max(vctrl, vref), so the loop stays closed and matched while vctrl is low (review RR-2). Bounds: its nfet
+* pair's tails need ~0.2 V at ss (below, they reach triode, shunt RS and multiply Gm), and vref must sit
+* well below the lock point (0.87-0.94 V at every corner), where the parallel input still adds
+* nVt ln(1 + exp((vref - vctrl)/nVt)) to the comparison (0.44 VDD put ff's vref 65 mV under it: rep
+* 12.5 mV above vctrl, lock run). A threshold, not a fraction of VDD: high when cold and slow, low when
+* hot and fast, as the input pair's own Vgs is. ~200k from vdd, 4.3-6.2 uA
+XRV1 vdd vref vss sky130_fd_pr__res_high_po_0p35 l=219
+* nfet_01v8 diode W=3.5 L=4 at ~1.5 uA/um (table nfet_01v8_tt_1v80_27, L=4: 0.5 uA/um at Vgs 0.70 V);
+* W=4 gave 0.76 V at ss and 43 deg at code 0, vctrl 0.5 V (crossover 20 MHz, opamp bench at ss, Cc 1 pF);
+* W=3 gave 0.77 V at tt, rep 3.9 mV above vctrl (match_stand at tt)
+XVD vref vref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * ---- replica unit (one unit; always on; drains on rep) ----
 * the same devices as a one-unit group, enables and switches held on, so that its cascode drains sit
@@ -90,8 +94,11 @@ XRNE sdr vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 
 XRNS bdr vbn sdr vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRNC pnr vcn bdr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRNSN rep vdd pnr vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* C_rep 0.5 pF (cap_mim_m3_1 15x15 um)
-XCREP rep vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* C_rep 0.9 pF (cap_mim_m3_1 21x21 um) to dmp, not to ground: dmp follows vctrl, so rep is carried along
+* with vctrl's ramps without trim current and pgate no longer winds up during acquisition (0.5 pF to
+* ground, Cc 2.4 pF: matched 1.34 us after acquisition, match_stand at tt; 1.74 us in the lock run).
+* 0.9 pF, not 0.5: more of rep's capacitance on dmp (tt lag 0.06 against 0.30 us at Cc 0.6 pF, match_stand)
+XCREP rep dmp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * the matching op-amp: rep non-inverting; vctrl and vref inverting (the larger wins)
 XOPA rep vctrl vref opa_out vbn vdd vss cp_opamp
 * dump node held at vctrl by the follower; C_dmp 4 pF (cap_mim_m3_1 45x45 um): the follower's dominant pole

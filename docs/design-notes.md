@@ -280,6 +280,41 @@ runs had been made with the 38-device circuit, so the 38-device circuit stays in
   range (0.7-1.1 V) <= 2.5 / 7.4 / 6.6 mV (window: 7.8 / 8.3 / 11.9 mV, at 0.5 V); pfd_cp gain
   41.4 / 42.8 / 41.5 uA, offset 16 / -16 / 56 ps.
 
+### Matching loop settling (helper "match", row match_settling)
+
+Stand-in for the lock run: the pump alone (code 4, up = dn = 0, 10 uA on ib_cp, en at 30 ns) with its
+output driven by the lock runs' vctrl(t) (build/lead/vctrl_C.pwl), lag = heipl.lockdetect.match_time on
+50 MHz edges minus the lock run's acquisition (`signoff sim build/scratch/match.toml match_stand --corner
+C`, deck build/sim-match/match_stand.sp from gen_match.py). With the pump of 8e317f4 it gave lag 1.34 us
+at tt (lock run 1.74) and no match at ff, floors +6.6 / +12.3 mV at tt / ff (lock run +6.7 / +12.5).
+
+- **Floor from the soft maximum.** vref = 0.44 VDD rises with the supply while the lock voltage does not
+  (0.87-0.94 V at every corner): 65 mV below it at ff, where nVt is largest. Fix: vref is an nfet_01v8
+  diode (W=3.5 L=4) fed from vdd by ~200k, 0.77 / 0.75 / 0.74 V at ss / tt / ff, high at ss for the
+  tails, lower at tt and ff: floor +2.2 / 0.0 / -0.4 mV at tt / ss / ff (match_stand). W=4 (0.76 V at
+  ss) let the tails reach triode at code 0, vctrl 0.5-0.6 V: crossover 20 MHz, 43 deg (opamp at ss).
+- **Windup: C_rep to dmp.** While vctrl climbs, rep followed only through trim current, so pgate left
+  its matched value and came back through the integrator. C_rep now goes to dmp (held at vctrl by the
+  follower), so rep rides on vctrl's ramps; 0.9 pF rather than 0.5 pF puts more of rep's capacitance
+  there (lag at tt with Cc 0.6 pF: 0.30 us with 0.5 pF, 0.06 us with 0.9 pF; match_stand).
+- **The slow tail is Rz Cc.** After a ramp the loop's error decays with the Miller zero's time
+  constant (0.36 us), whatever the gains. Fix: Cc 1.0 pF, Rz 200k (0.2 us); the higher Rz keeps the
+  zero below the crossover. Cc 0.6 pF with Rz 150k: 46 deg at ff, code 1 (opamp); the second stage at
+  21 uA (W=8 / W=32) gives 62.0 deg at ff against 58.0 at 10.7 uA.
+- **Tried and dropped:** a resistor from rep to dmp (turns the plant into a low-pass, type-1 loop;
+  lag 0.14-0.16 us, 60-66 deg) breaks the matching below vref, where rep sits at vref and dmp at vctrl
+  (cp bench: 9.9 % at 0.5 V, icp 59 uA, tt); a series resistor with C_rep made the plant flat above its
+  zero (crossover 50 MHz, negative margin); an RC filter on the op-amp's vctrl input (ripple
+  rectification) made the tail longer; C_rep 0.2 pF or part of it to ground: more windup (lag 0.40-0.44
+  us at tt).
+- Figures (schematic, tt / ss / ff; `signoff sim build/scratch/match.toml cp opamp follower match_stand
+  --samples 0 --corner C`): match lag 0.084 / 0.06 / 0.00 us on the stand-in (1.34 / - / no match
+  before); mismatch 0.24 / 0.32 / 0.48 %, worst of 30 samples 1.53 % (tt, `--samples 30`); icp 40.2 /
+  39.8 / 40.2 uA; iup at 0 V 40.4 / 40.0 / 40.5 uA, at 0.25 V 40.3 / 39.9 / 40.4 uA; leakage 0.46 /
+  1.45 / 1.20 nA; op-amp margin 70.8 / 78.1 / 62.0 deg at >= 2.1 / 2.5 / 1.6 MHz; follower 88.5 / 89.0
+  / 88.1 deg; pump supply idle at code 4 with the 10 uA bias sink 0.23 / 0.21 / 0.26 mW (stand-in at
+  3.5-4 us). 110 MOSFETs. The lock runs are still to be repeated with this pump.
+
 ## Whole circuit: the lock after the per-bit pump
 
 - **The loop locks at every corner** with the per-bit pump, its degenerated op-amp fed

@@ -334,3 +334,22 @@ at tt (lock run 1.74) and no match at ff, floors +6.6 / +12.3 mV at tt / ff (loc
   most at 125 °C. match_lag_us 1.74 / 1.32 µs at tt / ss; at ff the 10 mV match never holds. The
   cascoded sources make the phase almost blind to it (dmp − vctrl 1–7 mV), which is why the loop
   locks; the row `match_settling` stays open until the loop is mended.
+- **Referred to dmp, C_rep kicked rep while the follower lost dmp** (lock runs after the matching-
+  loop changes, `python3 -m heipl.lockbench --corner C --n 6`, this session): lock 1.69 / 1.89 /
+  1.43 µs, but match_lag_us 0.38 / 0.62 / 0.36 µs at tt / ss / ff. During acquisition the long up
+  pulses leave the down sources' 40 µA on dmp and the follower (21 µA tail, which bounds what its
+  mirror can source) let dmp fall 0.5–0.75 V below vctrl; its recovery at 1.2–1.4 µs pushed rep
+  up through the 0.9 pF (+118 mV at ss). Fix: follower tail 63 µA (W = 96, mirror W = 12):
+  dmp recovers with vctrl and the ss lag fell to 0.08 µs (follower margin ≥ 85°, opamp margin
+  58.8° at ff, cp mismatch 0.25–0.48 %: `signoff sim signoff/heipl.toml follower cp opamp
+  --samples 0`).
+- **Open: match_lag_us 0.38 / 0.08 / 0.86 µs at tt / ss / ff** (lock runs with the 63 µA
+  follower: lock 1.79 / 2.13 / 1.53 µs, N = 5 at tt 1.81 µs). The match itself holds from 1.51 /
+  1.45 / 1.43 µs, before the lock at every corner, but pgate is still pulled 0.2–0.38 V off its
+  matched value while dmp is low early in acquisition (ff: 1.01 V against 1.39 V) and returns
+  through the integrating path (rep − vctrl 61 mV at 0.92 µs, 9 mV at 1.48 µs at ff). The lag also
+  moves with acquisition_us, which the first frequency overshoot sometimes satisfies early (0.57 µs
+  at ff in this run). Attempts recorded above: vref, C_rep and zero (helper runs and lock runs);
+  the follower tail; and the tried-and-dropped variants of the matching-loop section. Next: limit
+  pgate's excursion below its matched value (anti-windup) now that the cascoded sources need only
+  6–44 mV of pgate over the window.

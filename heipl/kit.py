@@ -61,3 +61,19 @@ def header_for(name: str, proc: str, temp: float, vdd: float, res: str = "nom",
         f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"
+
+
+# the files of a leaf cell whose schematic is more than one file (signoff/heipl.toml's `schematic`)
+CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice", "cp_buf.spice"]}
+
+
+def cells_netlist(cells: list[str], workdir: Path) -> Path:
+    """The cells' schematics in one file, as signoff's $SIGNOFF_NETLIST would give them, for runs
+    made outside signoff (make lock, the loop bench with --corner)."""
+    parts = []
+    for cell in cells:
+        for f in CELL_FILES.get(cell, [f"{cell}.spice"]):
+            parts.append((ROOT / "circuits" / f).read_text())
+    path = workdir / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path

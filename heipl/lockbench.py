@@ -46,7 +46,6 @@ LOCK_LIMIT_US = 3.0              # the specification's lock time
 F_OUT = 300e6
 CODE = 4                         # pump code 4 = 40 uA
 CELLS = ["bias", "pfd", "cp", "lpf", "v2i", "vco", "buf"]
-CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice", "cp_buf.spice"]}
 # vectors every run writes: the detector's edges, the supply current, and the pump's matching loop
 SAVED = ["v(ref)", "v(xdut.fb)", "v(clk_out)", "i(vsup)", "v(xdut.vctrl)", "v(xdut.xcp.rep)"]
 
@@ -115,17 +114,6 @@ quit
 """
 
 
-def standalone_netlist(workdir: Path) -> Path:
-    """The cells' schematics in one file, as signoff's $SIGNOFF_NETLIST would give them."""
-    parts = []
-    for cell in CELLS:
-        for f in CELL_FILES.get(cell, [f"{cell}.spice"]):
-            parts.append((ROOT / "circuits" / f).read_text())
-    path = workdir / "cells.spice"
-    path.write_text("\n".join(parts))
-    return path
-
-
 def measure(raw: Path, vdd: float, n: int, f_ref: float) -> tuple[dict, lockdetect.LockResult]:
     v = spiceraw.read(raw)
     t = v["time"]
@@ -171,7 +159,7 @@ def main() -> int:
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / "header.spice").write_text(kit.header(args.corner))
         header = workdir / "header.spice"
-        netlist = standalone_netlist(workdir)
+        netlist = kit.cells_netlist(CELLS, workdir)
         vdd = kit.corners()[args.corner]["vdd"]
     else:
         try:

@@ -50,7 +50,6 @@ F_LOCK = 300e6          # output frequency at lock
 N_DIV = 6               # divide ratio of the main case
 T_REF = 20e-9           # 50 MHz reference
 CELLS = ["v2i", "vco", "buf", "cp", "lpf"]
-CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice", "cp_buf.spice"]}
 T_MEAS = (30e-9, 70e-9)  # window of the frequency count in kvco.sp
 
 
@@ -338,15 +337,6 @@ def measure_icp(raw: Path) -> tuple[float, float]:
     return out[0], out[1]
 
 
-def standalone_netlist(workdir: Path) -> Path:
-    parts = []
-    for cell in CELLS:
-        for f in CELL_FILES.get(cell, [f"{cell}.spice"]):
-            parts.append((ROOT / "circuits" / f).read_text())
-    path = workdir / "cells.spice"
-    path.write_text("\n".join(parts))
-    return path
-
 
 def run(header: Path, netlist: Path, workdir: Path, vdd: float) -> dict[str, float]:
     # coarse: 0.1 V steps around vdd/2 find V_lock to a few mV
@@ -396,7 +386,7 @@ def main() -> int:
         workdir.mkdir(parents=True, exist_ok=True)
         header = workdir / "header.spice"
         header.write_text(kit.header(args.corner))
-        netlist = standalone_netlist(workdir)
+        netlist = kit.cells_netlist(CELLS, workdir)
         vdd = kit.corners()[args.corner]["vdd"]
     else:
         try:

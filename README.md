@@ -23,35 +23,43 @@ synthesisable SystemVerilog that enters the transistor run through ngspice's d_c
 
 ## Results
 
-Made by one run of `bash .ci/run` on a clean clone of commit c64ce8d (2026-12-19), which ran
-`signoff run signoff/heipl.toml` (spec/table.md of that run, rows in the limits' order; worst value
-over corners and temperatures, and where). **This first landing does not lock yet**: the loop
-acquires frequency but its phase does not settle within 4 µs at any corner (open list, design
-notes). Everything is schematic; no block is drawn yet.
+Made by one run of `bash .ci/run` on a clean clone of commit e12d499 (2026-12-20, 8 cores, 1567 s
+in all, `signoff run signoff/heipl.toml` 1516 s of it), from spec/table.md and spec/values.csv of
+that run; rows in the limits' order, worst value over corners and temperatures and where.
+**HEIPL locks at every corner on transistors**, everything on the schematic: no block is drawn
+yet, so the rows that the specification holds to the extracted pump are met on the schematic
+only, and signoff's verdict is SIGNOFF OPEN, not a sign-off.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| lock_time (N = 6, 50 MHz) | ≤ 3 µs | no lock in 4 µs | tt, ss, ff | unmet (open) |
+| lock_time (N = 6, 50 MHz) | ≤ 3 µs | 2.09 µs (tt 1.81, ff 1.53) | ss_1v62_m40 | met (schematic) |
+| lock_time_typical | ≤ 3 µs | 1.81 µs | tt_1v80_27 | met (schematic) |
 | vco_low_end, f at 0.5 V | ≤ 270 MHz | 145.1 MHz | ff_1v98_125, 125 °C | met (schematic) |
 | vco_high_end, f at VDD − 0.5 V | ≥ 330 MHz | 352.1 MHz | ss_1v62_m40, −40 °C | met (schematic) |
-| cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.289 % | ff_1v98_125 | met (schematic) |
-| cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 0.655 % | tt_1v80_27, sample 23 | met (schematic) |
-| opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 61.6° | tt_1v80_27 | met (schematic) |
-| loop_phase_margin | ≥ 50° | — | — | bench not built (open) |
+| cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.480 % | ff_1v98_125 | met (schematic) |
+| cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 1.528 % | tt_1v80_27, sample 9 | met (schematic) |
+| opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 58.8° | ff_1v98_125 | met (schematic) |
+| follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.9° | ff_1v98_125 | met (schematic) |
+| loop_phase_margin | ≥ 50° | 54.3° (fc 2.5 MHz) | ff_1v98_125 | met (schematic) |
 | reference_spur | ≤ −60 dBc | — | — | bench not built (open) |
-| power, tt (see below) | ≤ 4.5 mW | 1.261 mW | tt_1v80_27 | met (schematic) |
+| power, locked, tt | ≤ 4.5 mW | 1.271 mW | tt_1v80_27 | met (schematic) |
 | model_agreement | ≤ 20 % | — | — | model not built (open) |
 | divider_bench, divider_reset, divider_routing, divider_setup, divider_hold | 0, 0, 0, ≥ 0, ≥ 0 | — | — | benches not built (open) |
-| static_phase_offset (stretch) | ±30 ps | — | — | not measured: no lock |
-| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | no lock in 4 µs | tt_1v80_27 | unmet |
-| vco_ceiling (project's own row), f at VDD | ≤ 500 MHz | 487.4 MHz | ff_1v98_125, −40 °C | met (schematic) |
+| static_phase_offset (stretch) | ±30 ps | +57.7 ps (tt +23.2, ss −17.5) | ff_1v98_125 | unmet |
+| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.825 µs | tt_1v80_27 | met (schematic) |
+| vco_ceiling (project's row), f at VDD | ≤ 500 MHz | 487.4 MHz | ff_1v98_125, −40 °C | met (schematic) |
+| pfd_reset (project's row) | 120–200 ps | 274 ps (tt 195, ff 169) | ss_1v62_m40 | unmet (open) |
+| pfd_cp_gain (project's row) | 36–44 µA | 43.0 µA | ss_1v62_m40 | met (schematic) |
+| pfd_cp_offset (project's row) | ±30 ps | +56.4 ps (tt +16.1, ss −15.7) | ff_1v98_125 | unmet (open) |
+| match_settling (project's row) | ≤ 0.3 µs | 0.88 µs (tt 0.40, ss 0.08) | ff_1v98_125 | unmet (open) |
 
-acquisition_us (enable to the first cycle with the output within 0.5 %), same run: 1.49 µs at tt,
-1.75 µs at ss, 1.49 µs at ff. power_mw is averaged over the run's last 16 reference cycles, with
-the output frequency held but the phase not locked; the divider's own power is not in it (d_cosim
-draws none). The verdict of that run was SIGNOFF FAIL, only because three rows of the open list
-had nothing failing under them (the pump's rows are met on the schematic); those rows were then
-removed, so the same figures give SIGNOFF OPEN.
+Same run: acquisition_us 1.11 / 1.37 / 0.57 µs and match_us 1.51 / 1.45 / 1.45 µs at tt / ss /
+ff (the pump's matching loop holds before the lock at every corner); 148k / 144k / 149k time
+points a lock run (150k at N = 5); power_mw is averaged over the run's last 16 reference cycles,
+locked, and holds the analog blocks and the bench's 10 µA bias only (d_cosim draws none). The
+circuit has 211 MOSFETs: the pump with its op-amp and follower 110, the PFD 38, the rest 63.
+`make crossed` (docs/crossed-corners.md) found only the PFD's reset pulse out at two of four
+crossed corners.
 
 ## Two commands
 
@@ -77,9 +85,11 @@ block's shortest bench at four crossed corners outside CI and writes docs/crosse
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`): `make
-test` runs `signoff run signoff/heipl.toml`, which simulates every bench at the typical, slow-cold
-and fast-hot corners (and a 30-sample fixed-seed mismatch run of the pump) and holds each figure to
-the specification's limits (signoff/heipl.limits.toml, an equal copy of the locked file). Its last
+test` runs `signoff run` on signoff/cp.toml (the pump once drawn: DRC, LVS, extraction and its
+mismatch row; it only notes the pump while it has no layout) and on signoff/heipl.toml, which
+simulates every bench at the typical, slow-cold and fast-hot corners (and a 30-sample fixed-seed
+mismatch run of the pump) and holds each figure to the specification's limits
+(signoff/heipl.limits.toml and signoff/cp.limits.toml, equal copies of the locked files). Its last
 line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
 failed is on the open list, signoff/pending, which CI prints with the reason of each row; it is not
 a sign-off.

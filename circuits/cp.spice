@@ -102,7 +102,7 @@ XCREP rep dmp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * the matching op-amp: rep non-inverting; vctrl and vref inverting (the larger wins)
 XOPA rep vctrl vref opa_out vbn vdd vss cp_opamp
 * dump node held at vctrl by the follower; C_dmp 4 pF (cap_mim_m3_1 45x45 um): the follower's dominant pole
-* (crossover 0.9-7 MHz over corners, codes and window; margin >= 88 deg, follower bench), and 40 uA x 300 ps
+* (crossover 0.9-7 MHz over corners, codes and window; margin >= 85.8 deg with the 63 uA follower, CI run of e12d499), and 40 uA x 300 ps
 * moves dmp only 3 mV while a long up or down pulse takes half its load away
 XDB vctrl dmp vbn vdd vss cp_buf
 XCDMP dmp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45

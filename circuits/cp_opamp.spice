@@ -29,7 +29,8 @@ XM4 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 * ---- second stage ----
 * pfet_01v8_lvt W=8 L=1 at 21 uA: four times the mirror's W/L at four times its current, so o1 rests near
 * d2 (with W=4 L=0.5 the thresholds parted at ff, 125 C and rep sat 72 mV below vref); W=8 on 21 uA, not
-* W=4 on 10.7 uA, moves the output pole up for the smaller Cc: 62.0 against 58.0 deg at ff (opamp bench)
+* W=4 on 10.7 uA, moves the output pole up for the smaller Cc: 62.0 against 58.0 deg at ff (opamp bench, with
+* the 21 uA follower; 58.8 deg with the 63 uA one, CI run of e12d499)
 XM5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * nfet_01v8 W=32 L=8 on vbn: ~21 uA
 XM6 out vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58

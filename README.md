@@ -57,7 +57,7 @@ Same run: acquisition_us 1.11 / 1.37 / 0.57 µs and match_us 1.51 / 1.45 / 1.45 
 ff (the pump's matching loop holds before the lock at every corner); 148k / 144k / 149k time
 points a lock run (150k at N = 5); power_mw is averaged over the run's last 16 reference cycles,
 locked, and holds the analog blocks and the bench's 10 µA bias only (d_cosim draws none). The
-circuit has 211 MOSFETs: the pump with its op-amp and follower 110, the PFD 38, the rest 63.
+circuit has 212 MOSFETs: the pump with its op-amp and follower 110, the PFD 38, the rest 64.
 `make crossed` (docs/crossed-corners.md) found only the PFD's reset pulse out at two of four
 crossed corners.
 

@@ -41,7 +41,7 @@ design as built, and each that held for the plan is entered here in short.
 |---|---|---|---|
 | R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.40 / 0.08 / 0.88 µs at tt / ss / ff: unmet at tt and ff (open list), though the match holds from 1.45–1.51 µs, before the lock at every corner |
 | R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run: per-bit pump with cascodes (one up and one down node switch at code 4, about 15–19 and 10 fF by hand estimate), follower offset ≤ 7.4 mV over the lock range; gain 41.8 / 43.0 / 41.9 µA met at every corner, offset +16.1 / −15.7 / +56.4 ps at tt / ss / ff: unmet at ff (open list, three attempts in the design notes) |
-| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 211 MOSFETs (pump 110, PFD 38, the rest 63); 144k–150k time points a lock run; CI 1567 s on 8 cores (README) |
+| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs (pump 110, PFD 38, the rest 64); 144k–150k time points a lock run; CI 1567 s on 8 cores (README) |
 | R-4 | the review table said false things | reading | fixed: rows DR-10 and DR-11 above say what is true |
 | R-5 | a circuit comment named people; the README's run time was not the measured one | reading | fixed: lpf.spice's port note rewritten; the README gives the measured lock-run time with its run |
 | R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run: the pump's lines now carry 17–19 fF; PFD power 29.9 / 23.8 / 41.9 µW at tt / ss / ff with 20 fF lines (under 50); reset 195 / 274 / 169 ps at tt / ss / ff: unmet at ss (open list) |
@@ -57,4 +57,4 @@ design as built, and each that held for the plan is entered here in short.
 | RR-1 | a plain Miller op-amp cannot slew 5 V/µs and keep its margin | `opamp` (phase margin) and `lock` (match_us) at every corner | run: split tails joined by 230 kΩ (Gm ≈ 8 µS) with a 5 µA tail each; margin 58.8° or more at every corner; match_lag_us unmet at tt and ff (R-1) |
 | RR-2 | holding the op-amp's output while vctrl is low winds the replica up | `lock` prints match_us at every corner | run: the loop stays closed, fed max(vctrl, vref) (vref an nfet diode at 0.74–0.77 V, not 0.5 V: the input pair's tails need it at ss); en low keeps the loop running, so rep starts at vref and pgate at its matched value |
 | RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.3 / 59.0 / 54.3° at tt / ss / ff |
-| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 211 MOSFETs in all, pump 110, PFD 38, the rest 63; CI 1567 s on 8 cores |
+| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in all, pump 110, PFD 38, the rest 64; CI 1567 s on 8 cores |

@@ -25,7 +25,9 @@ synthesisable SystemVerilog that enters the transistor run through ngspice's d_c
 
 Made by one run of `bash .ci/run` on a clean clone of commit e12d499 (2026-12-20, 8 cores, 1567 s
 in all, `signoff run signoff/heipl.toml` 1516 s of it), from spec/table.md and spec/values.csv of
-that run; rows in the limits' order, worst value over corners and temperatures and where.
+that run; rows in the limits' order, worst value over corners and temperatures and where. A second
+`bash .ci/run` on a clean clone of cb9db83 (a refactor of the standalone path, comments and docs
+since) gave every figure the same and took 1390 s.
 **HEIPL locks at every corner on transistors**, everything on the schematic: no block is drawn
 yet, so the rows that the specification holds to the extracted pump are met on the schematic
 only, and signoff's verdict is SIGNOFF OPEN, not a sign-off.

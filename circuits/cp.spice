@@ -99,6 +99,13 @@ XRNSN rep vdd pnr vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174
 * ground, Cc 2.4 pF: matched 1.34 us after acquisition, match_stand at tt; 1.74 us in the lock run).
 * 0.9 pF, not 0.5: more of rep's capacitance on dmp (tt lag 0.06 against 0.30 us at Cc 0.6 pF, match_stand)
 XCREP rep dmp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* the units' trim gates (pgu) follow pgate through 150k (res_high_po_0p35, ~0.91 kOhm/um; with their ~0.8 pF
+* a 1.3 MHz low-pass): above it only the replica's trim answers the op-amp. At code 0 with vctrl below vref the
+* eight units' trim current reaches rep through dmp and C_rep wherever the follower lets dmp go (ss: from
+* ~1 MHz), which put the matching loop's crossover at 12-17 MHz; on the drawn pump the op-amp's node
+* capacitance left 10-32 deg there (opamp bench, ss). With the feed: 76.1 / 69.4 / 60.7 deg at ss / tt / ff
+* over the window and codes 1, 4, 0 (extracted netlist, scratch runs; design notes)
+XRPG pgate pgu vss sky130_fd_pr__res_high_po_0p35 l=165
 * the matching op-amp: rep non-inverting; vctrl and vref inverting (the larger wins)
 XOPA rep vctrl vref opa_out vbn vdd vss cp_opamp
 * dump node held at vctrl by the follower; C_dmp 4 pF (cap_mim_m3_1 45x45 um): the follower's dominant pole
@@ -119,7 +126,7 @@ XCLDB dnb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * each group device is one device of k fingers of the unit width (nf = k): the kit's models bin by finger
 * width, so a group and the replica share one bin (k x W in one finger gave 1.3-2 % of mismatch)
 * up:   enable pfet_01v8 W=16/unit L=0.35 (drop ~8 mV; L=0.35 leaks little when off at ff, 125 C)
-*       fixed source pfet_01v8_lvt W=94/unit L=8 (0.904 of the diode) || trim pfet_01v8_lvt W=3/unit L=4 on pgate
+*       fixed source pfet_01v8_lvt W=94/unit L=8 (0.904 of the diode) || trim pfet_01v8_lvt W=3/unit L=4 on pgu
 *       cascode pfet_01v8_lvt W=6/unit L=0.5 on vcpu; switched node pu (~18 fF at group 2, estimated)
 *       switches: transmission gates pfet_01v8_lvt 0.8/unit L=0.35 || nfet_01v8_lvt 0.42/unit, L=0.15, to vctrl (up) or dmp
 * down: enable nfet_01v8 W=3/unit L=0.25; source nfet_01v8 W=16/unit L=8 on vbn; cascode nfet_01v8 W=2/unit
@@ -129,7 +136,7 @@ XCLDB dnb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * group 0: 1 unit (10 uA)
 XPE0 su0 g0b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPF0 au0 vbp su0 vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 ad=27.26 as=27.26 pd=188.6 ps=188.6
-XPT0 au0 pgate su0 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPT0 au0 pgu su0 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPC0 pu0 vcpu au0 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPOP0 vctrl upb pu0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XPON0 vctrl up pu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -143,7 +150,7 @@ XNDN0 dmp dnb pn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174
 * group 1: 2 units (20 uA)
 XPE1 su1 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=6.96 as=6.96 pd=48.87 ps=48.87
 XPF1 au1 vbp su1 vdd sky130_fd_pr__pfet_01v8_lvt w=188 l=8 nf=2 ad=40.89 as=40.89 pd=282.9 ps=282.9
-XPT1 au1 pgate su1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XPT1 au1 pgu su1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 XPC1 pu1 vcpu au1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
 XPOP1 vctrl upb pu1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 nf=2 ad=0.348 as=0.348 pd=3.27 ps=3.27
 XPON1 vctrl up pu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13
@@ -157,7 +164,7 @@ XNDN1 dmp dnb pn1 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=2 ad=0.261 as=
 * group 2: 4 units (40 uA)
 XPE2 su2 g2b vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=4 ad=11.6 as=11.6 pd=81.45 ps=81.45
 XPF2 au2 vbp su2 vdd sky130_fd_pr__pfet_01v8_lvt w=376 l=8 nf=4 ad=68.15 as=68.15 pd=471.5 ps=471.5
-XPT2 au2 pgate su2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45
+XPT2 au2 pgu su2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45
 XPC2 pu2 vcpu au2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45
 XPOP2 vctrl upb pu2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=4 ad=0.58 as=0.58 pd=5.45 ps=5.45
 XPON2 vctrl up pu2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55
@@ -171,7 +178,7 @@ XNDN2 dmp dnb pn2 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=4 ad=0.435 as=
 * group 3: 1 unit (10 uA)
 XPE3 su3 g3b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPF3 au3 vbp su3 vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 ad=27.26 as=27.26 pd=188.6 ps=188.6
-XPT3 au3 pgate su3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPT3 au3 pgu su3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPC3 pu3 vcpu au3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPOP3 vctrl upb pu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XPON3 vctrl up pu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -2,7 +2,7 @@
 * pfd: tri-state phase-frequency detector (HEIPL)
 * ----------------------------------------------------------------
 * W, L in um (the kit's scale); ad/as = 0.29*w, pd/ps = 2*(w+0.29). 38 MOSFETs.
-* Figures: benches/pfd.sp, 30 fF a line, signoff sim ... pfd --corner C.
+* Figures: benches/pfd.sp, 32 fF a line (45 fF in its heavier copy), signoff sim ... pfd --corner C.
 * Longer reasons: docs/design-notes.md, "PFD".
 
 .subckt pfd ref fb en up upb dn dnb vdd vss
@@ -41,17 +41,21 @@ xm5 m x vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 p
 xkx x y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * complements: o = not y through an always-on transmission gate and a driver, ob = y through
 * an inverter (output r, the AND input) and a driver; TG 0.84/1.68 against the inverter 1.1/3
-* put the crossings within 2 ps at tt, 9 ps at ff, 17 ps at ss (the pfets' relative weakness)
-xt_n y vdd yt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xt_p y vss yt vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xi_n r y vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xi_p r y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* drivers into 30 fF of pump switch gates, skewed: the set edges (o rising, ob falling) strong
-* so that both reach full swing inside the overlap; the reset edges weaker, which costs less
-* power and stretches the overlap instead of cutting the swing. Equal drivers (1.1/3.6 both) left
-* up at 77-83 % of vdd at ss for a 210-237 ps reset (notes).
-xo_n o yt vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo_p o yt vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xob_n ob r vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xob_p ob r vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* put the crossings within 2 ps at tt, 9 ps at ff, 17 ps at ss (the pfets' relative weakness);
+* both scaled by 1.3 with the drivers below (TG 1.1/2.2, inverter 1.4/3.9)
+xt_n y vdd yt vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xt_p y vss yt vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xi_n r y vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xi_p r y vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+* drivers into the drawn pump's lines (25-32 fF a line, AC run on the extracted pump, code 4, tt),
+* skewed: the set edges (o rising, ob falling) strong so that both reach full swing inside the
+* overlap; the reset edges weaker, which costs less power and stretches the overlap instead of
+* cutting the swing. Equal drivers (1.1/3.6 both) left up at 77-83 % of vdd at ss for a 210-237 ps
+* reset (notes). 1.6 times the widths sized for the schematic's 17-19 fF lines: with those, the
+* drawn pump's heavier lines cut the reset-only pulse short (dn peaked at 0.88 V, tt) and the
+* PFD/pump gain rose to 55-61 uA at tt and ss (pfd_cp, extracted pump; design notes, "Layout")
+xo_n o yt vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xo_p o yt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob_n ob r vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xob_p ob r vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends pfd_half

@@ -353,3 +353,84 @@ at tt (lock run 1.74) and no match at ff, floors +6.6 / +12.3 mV at tt / ff (loc
   the follower tail; and the tried-and-dropped variants of the matching-loop section. Next: limit
   pgate's excursion below its matched value (anti-windup) now that the cascoded sources need only
   6–44 mV of pgate over the window.
+
+## Layout of the pump (layout/cp.py)
+
+The script reads the three schematic files, flattens them, and draws every device from its own
+rectangles (diffusion, poly with a top bar and one gate contact, licon/li1/mcon/metal-1 columns);
+the hand-written part is the floorplan: bands of rows in tap rings, resistors and capacitors beside
+and above them, and a fixed wiring scheme (gate stubs up and source/drain stubs down into the
+channels, one metal-2 track a net and side in each channel, one metal-3 trunk a net joining its
+tracks and capacitor plates). The first complete drawing passed LVS at once (123 devices after
+parallel fingers are merged, 14 ports; 124 with the trim-gate feed resistor added later); DRC took the following rounds, each run with signoff on a
+scratch configuration (`signoff run ... --only drc,lvs,pex`, this session).
+
+- **mcon spacing and metal-1 area** (ct.2, mcon.2, m1.6/met1.6, on a one-transistor test cell):
+  contacts at 0.34 um pitch are too close for mcon (0.19 um spacing), and a bare gate pad is under
+  0.083 um². Fix: 0.36 um contact pitch; every pad continues as a stub to its track.
+- **Tap ring li1** (li.5): li1 strips that ended on the ring's last licon lacked the 0.08 um end
+  enclosure. Fix: li1 over the whole 0.41 um tap strip.
+- **Latch-up distance in the up-source row** (LU.3, Magic: p-diffusion 15 um or more from an
+  n-tap): the W = 94 and W = 104 fingers had taps only at the row's edges. Fix: a tap strip between
+  every two islands of a row whose devices are taller than 25 um.
+- **Gate contact near p-diffusion** (licon.9 + psdm.5a, 0.235 um): the poly contact sat 0.22 um
+  above the diffusion. Fix: 0.40 um gate bar with the contact 0.27 um above the diffusion.
+- **Contact widths and ring corners** (licon.1, licon.2): contacts placed from off-grid centres
+  came out 0.165 um wide after snapping each edge, and the ring's corners had two contacts on top
+  of each other. Fix: the centre is snapped first and the cut drawn at its exact size; no ring
+  contact within 0.5 um of a corner or an inner strip.
+- **Resistor implant spacing** (rpm.2, 0.84 um): resistors 0.7 um apart. Fix: 1.0 um in the
+  resistor row.
+- **Metal 3 by a MIM plate** (capm.11, capm.2b_a: 1.34 / 1.2 um from the bottom plate): a trunk
+  from a capacitor above the stack ran down to the lowest tab of its net, past a capacitor below it,
+  and a trunk ran 0.8 um past its own tab towards the plate. Fix: each tab's trunk spans only its
+  own tab and the net's tracks, lands 0.25 um inside the tab's outer edge, and other nets' trunks
+  keep 1.3 um from every capacitor.
+- **Two capacitor tabs on one x** (the script's own stop: a fixed trunk blocked): the bottom
+  capacitors' tabs fell under the top ones. Fix: the bottom capacitors stand beside the resistors.
+- **Long trunks on the PFD lines**: with the three padding capacitors below the stack, their trunks
+  added 20-45 fF to upb, dn and dnb (extracted wiring, this session's first extraction: upb 45 fF
+  against 20 fF on up). Fix: the padding capacitors stand beside the switch rows (upb 30, dn 28,
+  dnb 27, up 21 fF of wiring).
+
+### What extraction moved (the drawn pump against its schematic)
+
+Each row that the pump bears was first run on the extracted netlist with `signoff sim
+signoff/heipl.toml BENCH --corner C` (this session); three of them moved, each traced to its
+mechanism before a change.
+
+- **PFD/pump gain and offset: the heavier lines cut the reset-only pulse.** First drawing
+  (padding capacitors below the stack, PFD lines routed past them): gain 60.9 / 59.1 / 58.6 µA
+  and offset −37 / −110 / −24 ps at tt / ss / ff (rows 36–44 µA, ±30 ps), and no lock at ss
+  within the 4 µs record (21 good cycles, none at the end). Saved nodes of copies 0 ps and
+  +300 ps (pu2, pn2, vcpu, vcnu, dmp and the four lines, a scratch copy of the bench): the
+  wiring added 20–45 fF to each line (extracted: upb 45 fF, dn 36 fF), and during the ~200 ps
+  reset-only pulse dn peaked at 0.88 V instead of 1.8 V (tt), so the short pulse delivered only
+  part of its charge and the charge-against-offset slope rose. Attempt 1, layout: the padding
+  capacitors stand between the n and p switch rows, the switches of both rows meet there, each
+  line has an empty track on each side: wiring 11.5–15.6 fF a line; gain 48.6 / 55.1 / 43.3 µA,
+  offset −4 / −54 / −1 ps (still out at tt and ss). Line loads then, AC at 10 MHz, code 4, tt:
+  31.6 / 31.4 / 25.5 / 25.7 fF on up / upb / dn / dnb against 20.8 / 18.5 / 16.4 / 16.8 fF on
+  the schematic. Attempt 2, AC-equal padding (dn and dnb padding 2.95 and 2.75 um, every line
+  32 fF) with PFD drivers 1.6 times wider: dn then lagged up by ~25 ps at ss (three-copy
+  scratch bench: gain 47.0 µA, offset −31 ps); the switch gates' loads are not equal in
+  switching, so the schematic's padding (equal crossings) was kept. Attempt 3, the kept fix:
+  PFD output drivers 1.6 times wider (o 1.6/8, ob 3.5/4.5) and their pre-drivers 1.3 times,
+  padding as before: three-copy bench 43.7 / 44.8 / 41.0 µA, +7 / −14 / −10 ps; the seven-copy
+  bench 44.0 / 45.1 / 42.9 µA and −4 / −10 / +9 ps (on the layout before the op-amp's resistors
+  moved); the lock at ss came back (2.01 µs) and the static phase offset fell to +11 / −17 /
+  +16 ps (lock runs, same layout). The pfd bench now loads each line with 32 fF (45 fF in its
+  heavier copy); the PFD's reset pulse grew to 205 / 296 / 174 ps (row pfd_reset, open).
+- **Op-amp margin at ss, code 0, vctrl 0.5 V: 32 deg drawn against 83 deg on the schematic.**
+  At code 0 with vctrl below vref the eight units' trim current reaches rep through dmp and
+  C_rep wherever the follower lets dmp go (from about 1 MHz at ss), so the matching loop crosses
+  at 12–17 MHz there, where the drawn op-amp's node capacitance decides the phase. Netlist
+  experiments on the extracted pump (ngspice on edited copies, code 0 only): removing the wiring
+  capacitance of every op-amp node restored 85 deg, of o1 alone 37 deg, of s1 and s2 alone
+  43 deg, of o1, s1 and s2 together 85 deg. Attempt 1, layout: the op-amp's resistors, its
+  pmos and its nmos in one band (o1 53 → 29 fF, s1/s2 coupling 7.8 → 2.8 fF): 10 deg, worse
+  (the crossover moved to 17.7 MHz). Attempt 2, Rz 150k: 93 deg at this point but 50.2 deg at
+  ff (the zero moves up to the ordinary 1.3 MHz crossover). Attempt 3, the kept fix: the units'
+  trim gates (pgu) fed from pgate through 150k (their ~0.8 pF make a 1.3 MHz low-pass), so that
+  above it only the replica's trim answers the op-amp: 76.1 / 69.4 / 60.7 deg at ss / tt / ff
+  over the window and codes (full opamp bench on the edited extracted netlist), Rz back at 200k.

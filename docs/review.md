@@ -16,7 +16,7 @@ unless another command is named.
 | DR-3 | the V2I's threshold eats the window at ss | `vco` rows at −40, 27 and 125 °C at every corner; the V2I transfer in the `loop` bench's Z(s) run | run and passing for the rows (vco_low_end, vco_high_end, vco_ceiling at every corner and temperature); the plan's turn-on ≤ 0.5 V at ss, −40 °C is not met (f(0.5 V) = f(0) there, design notes) and Kvco at lock is 274 MHz/V at ss against the 300–430 budget (`loop` bench); the V2I transfer costs 0.5–1.5° of loop margin |
 | DR-4 | bridge levels, enable on a reference edge, edges paired by index | bridges in the divider's netlist at vdd/2, out_high = vdd, 10 ps; `en` at 30 ns mid-period in `lock`; pytest `slips` case of the lock detector; `lock` at ff | run and passing: circuits/divider.spice sets the bridges; `en` at 30 ns mid-period in heipl/lockbench.py; pytest `slips` passes; `lock` locks at ff (README's table) |
 | DR-5 | the divider is timed only to 330 MHz while the ring runs faster | `vco` prints f_vdd_mhz, held to 500 MHz by the project's row `vco_ceiling`; `divider_flow` at 500 MHz | vco part run and passing (vco_ceiling ≤ 500 MHz at every corner and temperature); the divider flow at 500 MHz comes with the divider's flow (open list) |
-| DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst | run and passing: opamp_phase_margin 67.2 / 74.2 / 58.8° at tt / ss / ff (worst over codes 1, 4, 0 and the window) |
+| DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
 | DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 2.04 / 2.40 / 1.58 MHz at tt / ss / ff |
 | DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.81 / 2.09 / 1.53 µs at tt / ss / ff; acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.69 to 1.37 µs at tt and ss in this session's runs) |
 | DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run: met at tt and ff, 274 ps at ss with the pump's 20 fF line load (open list, three attempts in the design notes); `spur` comes with the model (issue of the model, open list) |

@@ -434,3 +434,9 @@ mechanism before a change.
   trim gates (pgu) fed from pgate through 150k (their ~0.8 pF make a 1.3 MHz low-pass), so that
   above it only the replica's trim answers the op-amp: 76.1 / 69.4 / 60.7 deg at ss / tt / ff
   over the window and codes (full opamp bench on the edited extracted netlist), Rz back at 200k.
+- **Where the drawn pump stands** (CI run of 5361ee5, README): DRC and LVS clean, 57,465 µm²,
+  4,624 fF of wiring; cp_mismatch 0.22 / 0.35 / 0.37 % and 1.17 % over the 30 samples; op-amp
+  68.6 / 75.6 / 60.0°, follower 86.5 / 87.3 / 85.8°; lock 1.83 / 2.09 / 1.53 µs; PFD/pump gain
+  44.30 / 45.46 / 43.98 µA (open at tt and ss), offset −0.5 / −9.1 / +1.3 ps; static phase
+  offset +15 / −14 / +19 ps, met at every corner for the first time; PFD reset 205 / 296 / 174 ps
+  (open at tt and ss); match_lag_us 0.90 / 0.52 / 0.86 µs (open).

@@ -11,17 +11,17 @@ unless another command is named.
 
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
-| DR-1 | replica loop turns the up current off at vctrl = 0 | `cp` prints iup_0v_ua and iup_0v25_ua at every corner; `lock` starts from vctrl = 0 | run and passing: the fixed up source is 0.904 of the unit and the trim only adds; iup_0v_ua 40.3 / 40.0 / 40.5 µA and iup_0v25_ua 40.3 / 39.9 / 40.4 µA at tt / ss / ff (≥ 32 µA); `lock` starts from vctrl = 0 and locks at every corner |
-| DR-2 | no single op-amp input pair covers the window at ss | `cp` sweeps 0.5…VDD−0.5 V in 1/24 of the window (≤ 41 mV) at every corner; `opamp` in 0.1 V steps | run and passing for the rows, by another route than the plan's: the op-amp's nfet_01v8_lvt pair works from about 0.71 V at ss, and a parallel input on vref (an nfet diode, 0.77 / 0.75 / 0.74 V at ss / tt / ff) holds the replica at max(vctrl, vref); below vref the cascoded sources keep the match (cp_mismatch 0.25–0.48 % over the window at every corner). The plan's input range 0.3 V…VDD−0.4 V on the op-amp's own inputs is not met |
+| DR-1 | replica loop turns the up current off at vctrl = 0 | `cp` prints iup_0v_ua and iup_0v25_ua at every corner; `lock` starts from vctrl = 0 | run and passing on the drawn pump (extracted): the fixed up source is 0.904 of the unit and the trim only adds; iup_0v_ua 40.3 / 39.9 / 40.5 µA and iup_0v25_ua 40.3 / 39.8 / 40.4 µA at tt / ss / ff (≥ 32 µA); `lock` starts from vctrl = 0 and locks at every corner |
+| DR-2 | no single op-amp input pair covers the window at ss | `cp` sweeps 0.5…VDD−0.5 V in 1/24 of the window (≤ 41 mV) at every corner; `opamp` in 0.1 V steps | run and passing for the rows, by another route than the plan's: the op-amp's nfet_01v8_lvt pair works from about 0.71 V at ss, and a parallel input on vref (an nfet diode, 0.77 / 0.75 / 0.74 V at ss / tt / ff) holds the replica at max(vctrl, vref); below vref the cascoded sources keep the match (cp_mismatch 0.22–0.37 % over the window at every corner, extracted). The plan's input range 0.3 V…VDD−0.4 V on the op-amp's own inputs is not met |
 | DR-3 | the V2I's threshold eats the window at ss | `vco` rows at −40, 27 and 125 °C at every corner; the V2I transfer in the `loop` bench's Z(s) run | run and passing for the rows (vco_low_end, vco_high_end, vco_ceiling at every corner and temperature); the plan's turn-on ≤ 0.5 V at ss, −40 °C is not met (f(0.5 V) = f(0) there, design notes) and Kvco at lock is 274 MHz/V at ss against the 300–430 budget (`loop` bench); the V2I transfer costs 0.5–1.5° of loop margin |
 | DR-4 | bridge levels, enable on a reference edge, edges paired by index | bridges in the divider's netlist at vdd/2, out_high = vdd, 10 ps; `en` at 30 ns mid-period in `lock`; pytest `slips` case of the lock detector; `lock` at ff | run and passing: circuits/divider.spice sets the bridges; `en` at 30 ns mid-period in heipl/lockbench.py; pytest `slips` passes; `lock` locks at ff (README's table) |
 | DR-5 | the divider is timed only to 330 MHz while the ring runs faster | `vco` prints f_vdd_mhz, held to 500 MHz by the project's row `vco_ceiling`; `divider_flow` at 500 MHz | vco part run and passing (vco_ceiling ≤ 500 MHz at every corner and temperature); the divider flow at 500 MHz comes with the divider's flow (open list) |
 | DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
-| DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 2.04 / 2.40 / 1.58 MHz at tt / ss / ff |
-| DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.81 / 2.09 / 1.53 µs at tt / ss / ff; acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.69 to 1.37 µs at tt and ss in this session's runs) |
-| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run: met at tt and ff, 274 ps at ss with the pump's 20 fF line load (open list, three attempts in the design notes); `spur` comes with the model (issue of the model, open list) |
-| DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml; with it the loop's margin fell to 38.3 / 40.4 / 39.1° at tt / ss / ff (this session's `signoff sim` on a patched copy) against 56–59° without it; caught in the CI run |
-| DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | `lock` part run (power_mw 1.271 mW at tt: the analog blocks and the bench's bias only); `divider_flow` comes with the divider's flow (open list) |
+| DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 1.88 / 2.24 / 1.46 MHz at tt / ss / ff (extracted pump) |
+| DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.83 / 2.09 / 1.53 µs at tt / ss / ff (pump extracted); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in this issue's and the last issue's runs) |
+| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run: met at ff, 205 / 296 ps at tt / ss with the drawn pump's 32 fF line load and the PFD's drivers widened for it (open list, three attempts in the design notes); `spur` comes with the model (issue of the model, open list) |
+| DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` of this issue, against 54–59° without it) |
+| DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | `lock` part run (power_mw 1.284 mW at tt: the analog blocks and the bench's bias only, pump extracted); `divider_flow` comes with the divider's flow (open list) |
 
 ## Second review of the plan
 
@@ -39,13 +39,13 @@ design as built, and each that held for the plan is entered here in short.
 
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
-| R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.40 / 0.08 / 0.88 µs at tt / ss / ff: unmet at tt and ff (open list), though the match holds from 1.45–1.51 µs, before the lock at every corner |
-| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run: per-bit pump with cascodes (one up and one down node switch at code 4, about 15–19 and 10 fF by hand estimate), follower offset ≤ 7.4 mV over the lock range; gain 41.8 / 43.0 / 41.9 µA met at every corner, offset +16.1 / −15.7 / +56.4 ps at tt / ss / ff: unmet at ff (open list, three attempts in the design notes) |
-| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs (pump 110, PFD 38, the rest 64); 144k–150k time points a lock run; CI 1567 s on 8 cores (README) |
+| R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.90 / 0.52 / 0.86 µs at tt / ss / ff on the drawn pump: unmet at every corner (open list), though the match holds from 1.43–1.63 µs, before the lock at every corner |
+| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump: the drawn lines (25.5–31.6 fF) first cut the reset-only pulse (gain 59–61 µA, no lock at ss); the PFD's drivers are 1.6 times wider for them: gain 44.30 / 45.46 / 43.98 µA at tt / ss / ff, unmet at tt and ss (open list, three attempts in the design notes); offset −0.5 / −9.1 / +1.3 ps, met at every corner |
+| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs (pump 110, PFD 38, the rest 64) and the extracted pump's 1,273 wiring capacitors; 144k–150k time points a lock run; CI 2352 s on 8 cores (README) |
 | R-4 | the review table said false things | reading | fixed: rows DR-10 and DR-11 above say what is true |
 | R-5 | a circuit comment named people; the README's run time was not the measured one | reading | fixed: lpf.spice's port note rewritten; the README gives the measured lock-run time with its run |
-| R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run: the pump's lines now carry 17–19 fF; PFD power 29.9 / 23.8 / 41.9 µW at tt / ss / ff with 20 fF lines (under 50); reset 195 / 274 / 169 ps at tt / ss / ff: unmet at ss (open list) |
-| R-7 | a feedback amplifier without a stability figure | locked row follower_phase_margin, `follower` bench | run and passing (85.9–87.4° over the corners). The bench takes the loop gain from the closed-loop response vctrl → dmp (T = H/(1 − H), pgate held for AC), not from a Tian probe: the follower's output is its own inverting input by a wire inside cp, whose fixed ports give no joint to break |
+| R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run: the drawn pump loads the lines with 25.5–31.6 fF, so the bench loads each with 32 fF and the PFD's drivers are 1.6 times wider; PFD power 42.4 / 33.9 / 61.1 µW at tt / ss / ff (over 50 at ff); reset 205 / 296 / 174 ps at tt / ss / ff: unmet at tt and ss (open list) |
+| R-7 | a feedback amplifier without a stability figure | locked row follower_phase_margin, `follower` bench | run and passing on the extracted pump (85.8–87.3° over the corners). The bench takes the loop gain from the closed-loop response vctrl → dmp (T = H/(1 − H), pgate held for AC), not from a Tian probe: the follower's output is its own inverting input by a wire inside cp, whose fixed ports give no joint to break |
 | R-8 | no lock row at the typical corner alone | locked row lock_time_typical | run and passing (README's table) |
 | R-9 | long file headers | reading | fixed: every circuit file and deck opens with one ruled banner; reasons beside the devices, longer ones in the design notes |
 | R-10 | benches that `signoff run` never ran | `pfd` has the row `pfd_reset`; the V2I pole bench is gone (the `loop` bench simulates the V2I transfer in its Z(s) run) | fixed |
@@ -54,7 +54,7 @@ design as built, and each that held for the plan is entered here in short.
 
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
-| RR-1 | a plain Miller op-amp cannot slew 5 V/µs and keep its margin | `opamp` (phase margin) and `lock` (match_us) at every corner | run: split tails joined by 230 kΩ (Gm ≈ 8 µS) with a 5 µA tail each; margin 58.8° or more at every corner; match_lag_us unmet at tt and ff (R-1) |
+| RR-1 | a plain Miller op-amp cannot slew 5 V/µs and keep its margin | `opamp` (phase margin) and `lock` (match_us) at every corner | run: split tails joined by 230 kΩ (Gm ≈ 8 µS) with a 5 µA tail each; margin 60.0° or more at every corner on the drawn pump, with the units' trim gates fed through 150 kΩ (design notes); match_lag_us unmet (R-1) |
 | RR-2 | holding the op-amp's output while vctrl is low winds the replica up | `lock` prints match_us at every corner | run: the loop stays closed, fed max(vctrl, vref) (vref an nfet diode at 0.74–0.77 V, not 0.5 V: the input pair's tails need it at ss); en low keeps the loop running, so rep starts at vref and pgate at its matched value |
-| RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.3 / 59.0 / 54.3° at tt / ss / ff |
-| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in all, pump 110, PFD 38, the rest 64; CI 1567 s on 8 cores |
+| RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased extracted cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.1 / 58.7 / 54.1° at tt / ss / ff |
+| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in all, pump 110, PFD 38, the rest 64; CI 2352 s on 8 cores with the pump extracted |

@@ -7,10 +7,10 @@ so that the drawing and the netlist cannot part. What is drawn by hand here is t
 
 - Rows of devices, each in its own tap ring (n-tap in the n-well of a p row, p-tap around an n row or
   the resistors), side by side in bands (BANDS below), bottom to top: the bias, vref and trim-feed
-  resistors with the vcn decoupling and Miller capacitors; the down sources and the follower's tail (N1); the op-amp's devices with its resistors and
-  the follower's pair (N2, P2op, Rop); the switches and the code logic (N3, P3) with the PFD lines'
-  padding capacitors between them; the up enables, trims and cascodes (P2); the up sources (P1); the
-  bias and dump capacitors above the stack.
+  resistors with the vcn decoupling and Miller capacitors; the down sources and the follower's tail
+  (N1); the op-amp's devices with its resistors and the follower's pair (N2, P2op, Rop); the
+  switches and the code logic (N3, P3) with the PFD lines' padding capacitors between them; the up
+  enables, trims and cascodes (P2); the up sources (P1); the bias and dump capacitors above the stack.
 - The matching arrays (ROWS below): the up sources (W=94 L=8) and trim devices (W=3 L=4), and the down
   sources (W=16 L=8), one unit finger each, in one common-centroid line per kind with the replica in the
   middle and a dummy at each end, so that the replica sees the neighbours the groups see: of the nine

@@ -62,8 +62,8 @@ loop holds before the lock at every corner); 147k / 144k / 148k time points a lo
 over the run's last 16 reference cycles, locked, and holds the analog blocks and the bench's
 10 µA bias only (d_cosim draws none). The circuit has 212 MOSFETs (the pump with its op-amp and
 follower 110, the PFD 38, the rest 64); the pump gained one resistor (the trim-gate feed) when it
-was drawn. `make crossed` (docs/crossed-corners.md) was last run on the schematic circuits of
-77a93fb, before this issue's PFD drivers and trim-gate feed.
+was drawn. `make crossed` (docs/crossed-corners.md, rerun on the circuits of 7cc2f2e, schematic
+netlists) found only the PFD's reset pulse out, at three of its four crossed corners.
 
 ### The drawn pump
 

@@ -390,8 +390,11 @@ scratch configuration (`signoff run ... --only drc,lvs,pex`, this session).
   capacitors' tabs fell under the top ones. Fix: the bottom capacitors stand beside the resistors.
 - **Long trunks on the PFD lines**: with the three padding capacitors below the stack, their trunks
   added 20-45 fF to upb, dn and dnb (extracted wiring, this session's first extraction: upb 45 fF
-  against 20 fF on up). Fix: the padding capacitors stand beside the switch rows (upb 30, dn 28,
-  dnb 27, up 21 fF of wiring).
+  against 20 fF on up). Fix, in three steps: the padding capacitors beside the switch band (upb 30,
+  dn 28, dnb 27, up 21 fF of wiring); then between the n and p switch rows, the switches of both
+  rows meeting there (13.2-19.6 fF, of it coupling between neighbouring tracks: dn-en 4.6 fF,
+  dn-dnb 3.5 fF, up-upb 4.0 fF); then an empty track on each side of each line (11.5-15.6 fF;
+  next section).
 
 ### What extraction moved (the drawn pump against its schematic)
 

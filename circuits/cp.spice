@@ -103,8 +103,8 @@ XCREP rep dmp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * a 1.3 MHz low-pass): above it only the replica's trim answers the op-amp. At code 0 with vctrl below vref the
 * eight units' trim current reaches rep through dmp and C_rep wherever the follower lets dmp go (ss: from
 * ~1 MHz), which put the matching loop's crossover at 12-17 MHz; on the drawn pump the op-amp's node
-* capacitance left 10-32 deg there (opamp bench, ss). With the feed: 76.1 / 69.4 / 60.7 deg at ss / tt / ff
-* over the window and codes 1, 4, 0 (extracted netlist, scratch runs; design notes)
+* capacitance left 10-32 deg there (opamp bench, ss). With the feed: 68.6 / 75.6 / 60.0 deg at tt / ss / ff
+* over the window and codes 1, 4, 0 (drawn pump, CI run of 5361ee5; design notes)
 XRPG pgate pgu vss sky130_fd_pr__res_high_po_0p35 l=165
 * the matching op-amp: rep non-inverting; vctrl and vref inverting (the larger wins)
 XOPA rep vctrl vref opa_out vbn vdd vss cp_opamp

@@ -44,7 +44,7 @@ GRID = 0.005
 LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
              mcon=(67, 44), m1=(68, 20), via=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
              via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44),
-             npc=(95, 20), rpm=(86, 20), polyres=(66, 13), m1txt=(68, 5), m2txt=(69, 5), m3txt=(70, 5))
+             npc=(95, 20), rpm=(86, 20), polyres=(66, 13), m3txt=(70, 5))
 
 # ---- rule values used (um) ----
 SD_END = 0.29     # outer source/drain: licon 0.17 + 0.055 to the gate + 0.065 diff enclosure (poly.7 >= 0.25)
@@ -116,64 +116,26 @@ def _top_pad(c, px0, y_from, ytop):
     return (snap(px0), snap(ytop - PAD_H), snap(px0 + PAD), snap(ytop))
 
 
-def _caps(c, x, y, widths, heights, gap):
-    """capm pieces in a grid (columns of the given widths, rows of the given heights, capm gap `gap`)
-    on one met3 plate; one met4 top plate over them all; both plates brought up above the
-    cap on met3 (bottom plate: stub at the left; top plate: met4 neck + via3 pad at the right)."""
-    w_all = sum(widths) + gap * (len(widths) - 1)
-    l_all = sum(heights) + gap * (len(heights) - 1)
-    X0, Y0 = snap(x + CAPM_M3), snap(y + CAPM_M3)
-    X1, Y1 = snap(X0 + w_all), snap(Y0 + l_all)
-    ytop = snap(Y1 + PAD_GAP + PAD_H)
-    rect(c, "m3", x, y, X1 + CAPM_M3, Y1 + CAPM_M3)                 # bottom plate
-    bot = (snap(x), snap(Y1 + CAPM_M3), snap(x + PAD), ytop)
-    rect(c, "m3", x, Y1, *bot[2:])                                   # bottom-plate stub, up to the pad's top
-    cy = Y0
-    for j, lj in enumerate(heights):
-        cx = X0
-        for i, wi in enumerate(widths):
-            rect(c, "capm", cx, cy, cx + wi, cy + lj)
-            _via3_grid(c, cx, cy, cx + wi, cy + lj)
-            cx = snap(cx + wi + gap)
-        cy = snap(cy + lj + gap)
-    # one met4 top plate over all pieces (over the capm gaps it lies on the shared met3 plate; its
-    # few fF there are in parallel with the cap). Separate plates joined by met4 straps gave Magic
-    # met4.5a (wide-metal spacing) errors where two straps met at a concave corner.
-    rect(c, "m4", X0 + M4_IN, Y0 + M4_IN, X1 - M4_IN, Y1 - M4_IN)
-    top = _top_pad(c, snap(X1 - M4_IN - PAD), snap(Y1 - M4_IN - 0.6), ytop)
-    return dict(bbox=(snap(x), snap(y), snap(X1 + CAPM_M3), ytop), bot=bot, top=top,
-                capm=(X0, Y0, X1, Y1), keepout_m3=KEEPOUT_M3)
-
-
 def mim(c, x, y, w, l):
     """One sky130_fd_pr__cap_mim_m3_1 with capm w x l um, lower-left of everything drawn at (x, y).
 
     Returns bbox, bot (met3 stub of the bottom plate above the cap, left) and top (met3 pad of the
     top plate above the cap, right, reached through a met4 neck and two via3). Other-net met3 must
-    stay KEEPOUT_M3 (1.2 um) from the bbox's met3 plate; the pads' tops are the bbox's top edge."""
+    stay KEEPOUT_M3 (1.2 um) from the bbox's met3 plate; the pads' tops are the bbox's top edge.
+    Neither the KLayout deck nor Magic limits capm's size (the kit's own generator stops at 30 um),
+    so 32 and 45 um plates are one piece."""
     assert w >= 2.0 and l >= 2.0, "kit generator minimum 2 um (capm.1 alone allows 1 um)"
-    return _caps(c, x, y, [snap(w)], [snap(l)], 0)
-
-
-CAPM_GAP = 1.2     # capm to capm on one plate (capm.2a: 0.84; kit generator 1.2)
-
-
-def _split(total, k):
-    one = snap(total / k)
-    return [one] * (k - 1) + [snap(total - one * (k - 1))]
-
-
-def mim_array(c, x, y, w, l, n, cols=None):
-    """n sky130_fd_pr__cap_mim_m3_1 pieces in parallel whose capm areas add up to w*l: a grid of
-    cols x n/cols pieces (default: the squarest grid, e.g. 2 x 2 for n=4), each about w/cols by
-    l/rows (the last column/row takes the 5 nm rounding), capm 1.2 um apart on one met3 bottom
-    plate, one met4 top plate. Same returns as mim(); Magic extracts n devices, which signoff's
-    LVS merges (parallel, areas added) and matches against one schematic device w x l."""
-    if cols is None:
-        cols = next(k for k in range(int(n ** 0.5 + 1e-9), 0, -1) if n % k == 0)
-        cols = n // cols
-    assert n % cols == 0
-    return _caps(c, x, y, _split(w, cols), _split(l, n // cols), CAPM_GAP)
+    X0, Y0 = snap(x + CAPM_M3), snap(y + CAPM_M3)
+    X1, Y1 = snap(X0 + w), snap(Y0 + l)
+    ytop = snap(Y1 + PAD_GAP + PAD_H)
+    rect(c, "m3", x, y, X1 + CAPM_M3, Y1 + CAPM_M3)                 # bottom plate
+    bot = (snap(x), snap(Y1 + CAPM_M3), snap(x + PAD), ytop)
+    rect(c, "m3", x, Y1, *bot[2:])                                   # bottom-plate stub, up to the pad's top
+    rect(c, "capm", X0, Y0, X1, Y1)
+    _via3_grid(c, X0, Y0, X1, Y1)
+    rect(c, "m4", X0 + M4_IN, Y0 + M4_IN, X1 - M4_IN, Y1 - M4_IN)    # top plate
+    top = _top_pad(c, snap(X1 - M4_IN - PAD), snap(Y1 - M4_IN - 0.6), ytop)
+    return dict(bbox=(snap(x), snap(y), snap(X1 + CAPM_M3), ytop), bot=bot, top=top)
 
 
 # ---------------------------------------------------------------- res_high_po_0p35
@@ -210,6 +172,7 @@ def res_hpo(c, x, y, l, nseg):
     Lower-left of everything drawn (the RPM) at (x, y). Returns bbox, a (met1 on the top head of the
     first segment) and b (met1 on the last segment's top head if nseg is even, else its bottom head).
     Magic extracts each segment with l = its polyres (66/13) length, i.e. the body between the heads."""
+    assert nseg % 2 == 0, "an even segment count puts both ends on the top heads, where the row's stubs leave"
     seg = snap(l / nseg)
     yb0 = snap(y + RPM_Y + HEAD)             # body bottom
     yb1 = snap(yb0 + seg)                    # body top
@@ -234,8 +197,7 @@ def res_hpo(c, x, y, l, nseg):
     rect(c, "rpm", x, y, X1 + RPM_X, yb1 + HEAD + RPM_Y)
     a = ends[(0, True)]
     b = ends[(nseg - 1, True)] if (nseg - 1, True) in ends else ends[(nseg - 1, False)]
-    return dict(bbox=(snap(x), snap(y), snap(X1 + RPM_X), snap(yb1 + HEAD + RPM_Y)), a=a, b=b,
-                seg=seg, l_drawn=snap(seg * nseg))
+    return dict(bbox=(snap(x), snap(y), snap(X1 + RPM_X), snap(yb1 + HEAD + RPM_Y)), a=a, b=b)
 
 
 # ------------------------------------------------------------------ schematic
@@ -291,8 +253,8 @@ class Pins:
     def __init__(self):
         self.items = []
 
-    def add(self, net, x, y, side, width=0.23):
-        self.items.append((net, snap(x), snap(y), side, width))
+    def add(self, net, x, y, side):
+        self.items.append((net, snap(x), snap(y), side))
 
 
 def mos(cell, x, y, model, wf, l, nfing, d, g, s, pins):
@@ -309,7 +271,7 @@ def mos(cell, x, y, model, wf, l, nfing, d, g, s, pins):
     for k in range(nfing):
         gates.append(cx)
         cx += l + SD_IN
-    # recompute columns exactly: column k sits between gate k-1 and gate k
+    # source/drain column k sits between gate k-1 and gate k
     cols = []
     for k in range(nfing + 1):
         left = x if k == 0 else gates[k - 1] + l
@@ -350,8 +312,11 @@ def _lvt(model):
     return model.endswith("_lvt")
 
 
-def parse_token(tok, devices, rowkind):
-    """Row token -> (model, wf, l, nfing, d, g, s, label).
+TOKEN = re.compile(r"([A-Za-z0-9_.]+?)(?:\*(\d+))?(?:#(\d+))?")
+
+
+def parse_token(tok, devices):
+    """Row token -> (model, finger width, l, fingers drawn, d, g, s).
     NAME          the device, all fingers contiguous (nf of the schematic)
     NAME*S        drawn as S contiguous fingers of W/S
     NAME#I        finger I of the schematic's nf, alone on its own diffusion (W/nf)
@@ -361,7 +326,7 @@ def parse_token(tok, devices, rowkind):
         _, model, w, l = tok.split(":")
         sup = "vdd" if _kind(model) == "p" else "vss"
         return model, float(w), float(l), 1, sup, sup, sup
-    m = re.fullmatch(r"([A-Za-z0-9_.]+?)(?:\*(\d+))?(?:#(\d+))?", tok)
+    m = TOKEN.fullmatch(tok)
     name, split, idx = m.group(1), m.group(2), m.group(3)
     dev = devices[name]
     d, g, s, _b = dev["nets"]
@@ -391,8 +356,9 @@ def cc(prefix, rep):
 ROWS = [
     # name, kind, tokens (left to right)
     ("R", "r", ["R:XRBP:2", "R:XRCN:2", "R:XRV1:6", "R:XRPG:4"]),
-    # the op-amp's degeneration and nulling resistors beside its devices: the wiring of its source and
-    # first-stage nodes (s1, s2, o1) took its margin at ss, code 0, vctrl 0.5 V from 83 to 32 deg
+    # the op-amp's degeneration and nulling resistors beside its devices, which shortens the wiring of
+    # its source and first-stage nodes (o1 53 -> 29 fF); its margin itself was mended by the trim-gate
+    # feed XRPG (design notes, "What extraction moved")
     ("Rop", "r", ["R:XOPA.XRS:12", "R:XOPA.XRZ:12"]),
     ("N1", "n", ["D:nfet_01v8:16:8", *cc("XNS", "XRNS"), "XBN", "D:nfet_01v8:16:8",
                  "XDB.XM5*4"]),
@@ -437,10 +403,10 @@ class Layout:
         self.drawn = set()
         self.rows = []        # (name, kind, x0, y0, x1, y1)
         self.pins = []        # (net, x, y, side, row index)
-        self.fixed = []       # (net, x0, x1, y, +1 up / -1 down) capacitor tabs: fixed trunk ends
-        self.blocked = []     # (x0, y0, x1, y1) capacitor areas that other nets' trunks keep out of
+        self.fixed = []       # (net, x0, x1, y, +1 up / -1 down, capacitor) tabs: fixed trunk ends
+        self.blocked = []     # (capacitor, (x0, y0, x1, y1)): areas that other trunks keep out of
 
-    # ---- one row of MOS devices in its ring ----
+    # ---- one row of MOS devices (or of resistors, tokens R:NAME:SEGMENTS) in its tap ring ----
     def mos_row(self, name, kind, tokens, y0, x0=0.0, band=0):
         c = self.cell
         pins = Pins()
@@ -448,7 +414,7 @@ class Layout:
         yd = y0 + RING_W + RING_GAP
         top = yd
         implants, lvts = [], []
-        parsed = [None if tok.startswith("R:") else parse_token(tok, self.devices, kind) for tok in tokens]
+        parsed = [None if tok.startswith("R:") else parse_token(tok, self.devices) for tok in tokens]
         # rows of tall devices get a tap strip between every two islands: no diffusion may lie 15 um
         # or more from a tap (LU.3)
         tall = max((p[1] for p in parsed if p), default=0.0) > 25.0
@@ -518,7 +484,7 @@ class Layout:
         if kind == "p":
             rect(c, "nwell", X0 - 0.18, Y0 - 0.18, X1 + 0.18, Y1 + 0.18)
         self.rows.append((name, kind, X0, Y0, X1, Y1))
-        for (net, px, py, side, w) in pins.items:
+        for (net, px, py, side) in pins.items:
             self.pins.append((net, px, py, side, band))
         return X1, Y1
 
@@ -534,8 +500,9 @@ class Layout:
 
     # ---- wiring ----
     def wire(self, channels):
-        """channels: list of (y_bottom_row_top, y_top_row_bottom) for channel c between row c and c+1;
-        channel -1 below row 0 and channel len-1 above the last row are included by the caller."""
+        """channels: {c: (y0, y1)} for channel c between band c and band c + 1; channel -1 lies below
+        band 0 and the last one above the top band. Pins, capacitor tabs and capacitor areas are the
+        ones the drawing steps collected."""
         c = self.cell
         # group the pins by (channel, zone)
         slots = {}
@@ -555,32 +522,33 @@ class Layout:
                     track_y[(ch, zone, net)] = y
                     y += TRACK_PITCH * (2 if net in QUIET else 1)
             assert y - TRACK_PITCH + TRACK_W / 2 + CH_MARGIN <= yt + 1e-6, f"channel {ch} too small"
-        # nets that need a trunk: on more than one track, a port, or on a capacitor tab
+        # nets that need a trunk: on more than one track, or a port
         tracks_of = {}
         for (ch, zone, net), y in track_y.items():
             tracks_of.setdefault(net, []).append((ch, zone, y))
         trunks = []   # (net, x, ylo, yhi)
         taken = []    # (x, ylo, yhi)
 
-        def free(x, ylo, yhi, own=False):
+        def free(x, ylo, yhi, owner=None):
+            """No other trunk beside it, and no capacitor area but its owner's (a tab's own plate)."""
             for (tx, tlo, thi) in taken:
                 if abs(tx - x) < TRUNK_PITCH - 1e-6 and not (yhi + 0.4 < tlo or ylo - 0.4 > thi):
                     return False
-            if not own:
-                for (a, b, e, f) in self.blocked:
-                    if x + TRUNK_W / 2 > a and x - TRUNK_W / 2 < e and yhi + TRUNK_W / 2 > b and ylo - TRUNK_W / 2 < f:
-                        return False
+            for (cap, (a, b, e, f)) in self.blocked:
+                if cap != owner and x + TRUNK_W / 2 > a and x - TRUNK_W / 2 < e \
+                        and yhi + TRUNK_W / 2 > b and ylo - TRUNK_W / 2 < f:
+                    return False
             return True
 
         # capacitor tabs first (fixed x): each tab's trunk runs from the tab, away from its plate, to the
         # nearest track of its net; then one trunk a net over all its tracks, nearest its pins' middle
-        for (net, a, b, yt, sense) in self.fixed:
+        for (net, a, b, yt, sense, cap) in self.fixed:
             ys = [y for (_, _, y) in tracks_of.get(net, []) if (y - yt) * sense > 0]
             if not ys:
                 raise RuntimeError(f"capacitor tab of {net} at y={yt} has no track on its side")
             yn = min(ys, key=lambda y: abs(y - yt))
             xt, lo, hi = snap((a + b) / 2), min(yt, yn), max(yt, yn)
-            if not free(xt, lo, hi, own=True):
+            if not free(xt, lo, hi, owner=cap):
                 raise RuntimeError(f"capacitor tab of {net} at x={xt} blocked")
             taken.append((xt, lo, hi))
             trunks.append((net, xt, lo, hi))
@@ -676,11 +644,12 @@ class Layout:
                 # the trunk lands 0.25 um inside the tab's outer edge and stays off the plate's keep-out
                 yc = tab[3] - 0.25
                 yc = y_edge + height - yc if top else y_edge - height + yc
-                self.fixed.append((net, tab[0], tab[2], snap(yc), -1 if top else 1))
+                self.fixed.append((net, tab[0], tab[2], snap(yc), -1 if top else 1, name))
             self.drawn.add(name)
-            # no other net's metal-3 trunk within 1.3 um of the plates
+            # no other trunk within the plate's keep-out (and 0.1 um of margin)
+            k = KEEPOUT_M3 + 0.1
             y_lo, y_hi = (y_edge, y_edge + height) if top else (y_edge - height, y_edge)
-            self.blocked.append((r["bbox"][0] - 1.3, y_lo - 1.3, r["bbox"][2] + 1.3, y_hi + 1.3))
+            self.blocked.append((name, (r["bbox"][0] - k, y_lo - k, r["bbox"][2] + k, y_hi + k)))
             x = r["bbox"][2] + CAP_GAP
         return x
 
@@ -696,7 +665,7 @@ class Layout:
                     if tok.startswith("R:"):
                         up.setdefault(i, set()).update(self.devices[tok.split(":")[1]]["nets"][:2])
                         continue
-                    model, wf, l, nfing, d, g, s = parse_token(tok, self.devices, kind)
+                    model, wf, l, nfing, d, g, s = parse_token(tok, self.devices)
                     up.setdefault(i, set()).add(g)
                     dn.setdefault(i - 1, set()).update({d, s})
                 dn.setdefault(i - 1, set()).add("vdd" if kind == "p" else "vss")
@@ -711,11 +680,11 @@ class Layout:
         width, and every resistor and capacitor is placed."""
         drawn_w = {}
         for tok in self.drawn:
-            name = re.fullmatch(r"([A-Za-z0-9_.]+?)(?:\*(\d+))?(?:#(\d+))?", tok).group(1)
+            name = TOKEN.fullmatch(tok).group(1)
             if not self.devices[name]["model"].startswith(("nfet", "pfet")):
                 drawn_w[name] = self.devices[name]["w"]
                 continue
-            model, wf, l, nfing, *_ = parse_token(tok, self.devices, "")
+            model, wf, l, nfing, *_ = parse_token(tok, self.devices)
             drawn_w[name] = drawn_w.get(name, 0.0) + wf * nfing
         return [f"{name} (drawn W {drawn_w.get(name, 0.0)} of {dev['w']})"
                 for name, dev in self.devices.items() if abs(drawn_w.get(name, 0.0) - dev["w"]) > 1e-6]

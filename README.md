@@ -27,7 +27,9 @@ Made by one run of `bash .ci/run` on a clean clone of commit 5361ee5 (2026-12-20
 2352 s in all: `signoff run signoff/cp.toml` 60 s, `signoff/heipl.toml` 2270 s), from
 spec/table.md and spec/values.csv of that run; rows in the limits' order, worst value over
 corners and temperatures and where. A second `bash .ci/run` on a clean clone of 2740153 (docs, a
-docstring and the crossed-corners doc since) gave every figure the same and took 2214 s. **HEIPL locks at every corner on transistors, with
+docstring and the crossed-corners doc since) gave every figure the same and took 2214 s, and a
+third on 7db5ca6 (the layout script tidied, its GDS unchanged, fault patches regenerated) the same
+in 2308 s. **HEIPL locks at every corner on transistors, with
 the charge pump drawn and extracted**: every row with the pump in it (lock, mismatch, op-amp and
 follower margins, the PFD/pump rows, power) simulates the pump's extracted netlist (Magic, C
 only); the other blocks are still schematics. signoff/cp.toml (the drawn pump alone: DRC, LVS,

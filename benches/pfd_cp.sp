@@ -8,8 +8,11 @@
 * matching loop settled); the PFD's en rises at 2 ns, ref's rising edges fall at 10 ns + k*20 ns and
 * copy i's fb edges at the same times plus its offset: offset = t_fb - t_ref, so a positive offset
 * (ref leading, fb late) gives a longer up pulse and charge into vctrl.
-* Net charge per reference cycle: the integral of the current into the holding source over cycles
-* 3-5 (45 ... 105 ns, windows centred between edges), divided by 3.
+* Net charge per reference cycle: the mean current into the holding source over cycles 3-5
+* (45 ... 105 ns, windows centred between edges) times one period, 20 ns. Not `meas integ`: on these
+* spiky currents ngspice 45's meas INTEG reads up to 0.66 fC per three cycles away from its own
+* integ() function and from `meas avg`, which agree with each other (design notes, "Real-number
+* model").
 * Prints gain_ua = least-squares slope of charge per cycle against offset (C/s, in uA; code 4: 40 uA),
 *        offset_ps = the offset at zero net charge from that fit, and q0_fc = the charge per cycle at
 *        zero offset, only if every copy's measure succeeded.
@@ -73,51 +76,51 @@ let q = vector(n)
 let nok = 0
 let x[0] = -300e-12
 let qq = -1e9
-meas tran qq integ i(vh0) from=45n to=105n
+meas tran qq avg i(vh0) from=45n to=105n
 if qq > -1e8
-  let q[0] = qq / 3
+  let q[0] = qq * 20e-9
   let nok = nok + 1
 end
 let x[1] = -100e-12
 let qq = -1e9
-meas tran qq integ i(vh1) from=45n to=105n
+meas tran qq avg i(vh1) from=45n to=105n
 if qq > -1e8
-  let q[1] = qq / 3
+  let q[1] = qq * 20e-9
   let nok = nok + 1
 end
 let x[2] = -30e-12
 let qq = -1e9
-meas tran qq integ i(vh2) from=45n to=105n
+meas tran qq avg i(vh2) from=45n to=105n
 if qq > -1e8
-  let q[2] = qq / 3
+  let q[2] = qq * 20e-9
   let nok = nok + 1
 end
 let x[3] = 0e-12
 let qq = -1e9
-meas tran qq integ i(vh3) from=45n to=105n
+meas tran qq avg i(vh3) from=45n to=105n
 if qq > -1e8
-  let q[3] = qq / 3
+  let q[3] = qq * 20e-9
   let nok = nok + 1
 end
 let x[4] = 30e-12
 let qq = -1e9
-meas tran qq integ i(vh4) from=45n to=105n
+meas tran qq avg i(vh4) from=45n to=105n
 if qq > -1e8
-  let q[4] = qq / 3
+  let q[4] = qq * 20e-9
   let nok = nok + 1
 end
 let x[5] = 100e-12
 let qq = -1e9
-meas tran qq integ i(vh5) from=45n to=105n
+meas tran qq avg i(vh5) from=45n to=105n
 if qq > -1e8
-  let q[5] = qq / 3
+  let q[5] = qq * 20e-9
   let nok = nok + 1
 end
 let x[6] = 300e-12
 let qq = -1e9
-meas tran qq integ i(vh6) from=45n to=105n
+meas tran qq avg i(vh6) from=45n to=105n
 if qq > -1e8
-  let q[6] = qq / 3
+  let q[6] = qq * 20e-9
   let nok = nok + 1
 end
 * i(vh) is the current into the holding source's + terminal from vctrl: the pump's output current

@@ -18,6 +18,15 @@ crossings (vdd/2) of ref, fb and clk_out, and the bench prints:
                     frequency acquisition, review R-1)
     time_points     the transient's accepted time points (simulation cost, review R-3)
 
+With --model (the `lock` bench) it also runs the loop's real-number model at the same corner:
+first the model's parameters from this run's own block simulations (heipl.modelparams), then,
+after the transistor run, the model from the same start, judged by the same lock detector:
+
+    model_lock_time_us  the model's lock time
+    model_error_pct     |model - transistors| / transistors, in % (the specification's 20 %)
+
+and it leaves model.csv (t_s, vctrl_v, f_mhz: the model's record, 1 ns apart) for the datasheet.
+
 Figures that need lock (lock_time_us, spo_ps) are not printed without it, and the bench says so.
 While ngspice runs, the bench prints the simulated time every 0.25 us with the wall time, and it
 ends with one line that says whether the lock meets the specification's 3 us.
@@ -36,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heipl import kit, lockdetect, spiceraw
+from heipl import kit, lockdetect, model, modelparams, spiceraw
 
 ROOT = kit.ROOT
 T_EN = 30e-9
@@ -151,6 +160,8 @@ def main() -> int:
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--save", default="", help="more vectors to save, e.g. 'v(xdut.pgate)'")
     ap.add_argument("--maxstep", type=float, default=50e-12, help="largest time step (s)")
+    ap.add_argument("--model", action="store_true",
+                    help="also run the real-number model with parameters simulated here")
     args = ap.parse_args()
     f_ref = args.fref or F_OUT / args.n
 
@@ -171,6 +182,19 @@ def main() -> int:
             print(f"lock bench: {e} is not set; give --corner to run outside signoff", file=sys.stderr)
             return 2
     so = divider_so()
+    params = None
+    if args.model:
+        # the model's parameters first: a broken block run stops the bench before the long run
+        if not model.BIN.exists():
+            print(f"lock bench: {model.BIN} is missing; build it with `make model`", file=sys.stderr)
+            return 1
+        try:
+            params = modelparams.simulate(Path(header).resolve(), Path(netlist).resolve(),
+                                          workdir, vdd, log=lambda m: print(f"lock bench: {m}"))
+        except (modelparams.LoopError, ValueError, OSError) as e:
+            print(f"lock bench: model parameters: {e}", file=sys.stderr)
+            return 1
+        print("lock bench: model parameters: " + modelparams.describe(params), flush=True)
     link = workdir / "divider_cosim.so"
     if link.is_symlink() or link.exists():
         link.unlink()
@@ -194,8 +218,27 @@ def main() -> int:
         print("lock bench: no lock within the record (fewer than 16 good cycles at its end)")
     if "match_us" not in figures:
         print("lock bench: the matching loop never held |rep - vctrl| < 10 mV to the record's end")
+    if params is not None:
+        try:
+            mres, rec = model.lock(params, workdir, n=args.n, f_ref=f_ref, t_en=T_EN,
+                                   t_stop=args.tstop)
+        except (model.ModelError, ValueError, OSError) as e:
+            print(f"lock bench: model: {e}", file=sys.stderr)
+            return 1
+        tr = rec.trace
+        np.savetxt(workdir / "model.csv", np.column_stack([tr[:, 0], tr[:, 1], tr[:, 2] / 1e6]),
+                   delimiter=",", header="t_s,vctrl_v,f_mhz", comments="", fmt="%.6e")
+        if mres.locked:
+            figures["model_lock_time_us"] = mres.lock_time * 1e6
+            if res.locked:
+                figures["model_error_pct"] = (abs(mres.lock_time - res.lock_time)
+                                              / res.lock_time * 100)
+            if mres.acquisition is not None:
+                figures["model_acquisition_us"] = mres.acquisition * 1e6
+        else:
+            print("lock bench: the model does not lock within the record")
     for name in ("lock_time_us", "acquisition_us", "match_us", "match_lag_us", "spo_ps",
-                 "power_mw"):
+                 "power_mw", "model_lock_time_us", "model_acquisition_us", "model_error_pct"):
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
     print(f"time_points = {npts}")

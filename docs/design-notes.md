@@ -443,3 +443,90 @@ mechanism before a change.
   44.30 / 45.46 / 43.98 µA (open at tt and ss), offset −0.5 / −9.1 / +1.3 ps; static phase
   offset +15 / −14 / +19 ps, met at every corner for the first time; PFD reset 205 / 296 / 174 ps
   (open at tt and ss); match_lag_us 0.90 / 0.52 / 0.86 µs (open).
+
+## Real-number model (model/) and the reference spur
+
+The model (model/pll_model.sv, run by model/pll_tb.sv, built by `make model`) steps the loop in
+1 ps steps but keeps every edge's exact time inside a step, so that the pump's charge in a step is
+its current times the time each PFD state lasts: no figure is quantised to the step. The divider in
+it is rtl/divider.sv itself. Its parameters come from block runs in the bench that uses them
+(heipl/modelparams.py): Kvco and V_lock from the loop bench's Kvco decks, the V2I pole and
+R1–C1‖C2 from its AC deck (the filter with the pump's and V2I's inputs on vctrl), the up and down
+currents at V_lock, the reset pulse and the net charge per cycle of the PFD driving the pump at zero
+phase error, and the idle leakage of vctrl.
+
+First figures, before CI (parameters simulated by heipl.modelparams on the header and netlists of the
+CI run of 7db5ca6 (extracted pump), the model run by heipl.model.lock, compared with that run's
+transistor lock times): lock 1.830 / 2.150 / 1.450 µs at tt / ss / ff against 1.83 / 2.09 / 1.53 µs
+(0.0 / 2.9 / 5.2 %). The spur bench (`signoff sim signoff/heipl.toml spur --corner C`, extracted
+pump, before the net-charge measure below was changed): −99.0 / −93.0 / −94.6 dBc, with leakage at
+125 °C of 0.11–0.12 nA and a net charge per cycle of −0.39 / +0.73 / −0.74 fC.
+
+Failures met on the way, each with its cause and fix:
+- **A false fb edge at enable.** The first ring had clk high for the first half of each cycle, so
+  clk rose in the step where en did, with no ring edge behind it; the divider's fb rose at once and
+  the PFD saw an fb edge at t = 0. Fix: clk is low for the first half and rises where the phase
+  passes k + 1/2.
+- **Records 0.1 % long.** `longint'(x / DT + 0.5)` rounds twice (SystemVerilog's real-to-integer
+  conversion rounds already), so every 1000-step interval took 1001. Fix: `longint'(x / DT)`.
+- **No lock at ss on a locked loop.** The model settles with fb 18.7 ps before ref at ss (its net
+  charge per cycle is positive there); the last fb edge of a 4 µs record then fell just before
+  4 µs and its reference edge just after, and the detector paired it with the edge 20 ns earlier.
+  Fix: the model runs half a reference period past the record and the detector takes fb and
+  clk_out edges up to the record's end only (heipl.model.lock).
+- **The filter's three elements from three frequencies missed Z(s) by 4–6 %** (C2 at 1 GHz sees
+  res_high_po's own capacitance). Fix: a least-squares fit of log Z from 1 kHz to 50 MHz, held to
+  5 % (it misses by 3.2 % at 50 MHz at tt).
+- **ngspice's `meas integ` reads short on the pump's currents.** On the pfdq deck at tt it gave
+  −1.165 fC over cycles 3–5 where ngspice's own integ() function, `meas avg` times the window and a
+  trapezoid over the written vector all gave −1.639 fC; on the pfd_cp deck (CI run of 7db5ca6's
+  folder, rerun with both) the difference is −0.66 fC at 0 ps and ±1.0 fC at ±300 ps (2.5 %). A
+  plain pulse into a resistor gives the same from all three, so it is the spiky current, not the
+  window. Fix: the net charge is `meas avg` times the window in the model's pfdq deck and in
+  benches/pfd_cp.sp. On that rerun the PFD/pump gain at tt reads 44.86 µA (44.30 by meas integ)
+  and the offset +4.3 ps (−0.5).
+
+The reference spur on the model. At lock the loop sits at the phase where the up pulse's extension
+cancels the reset pulse's net charge and the leakage, so what reaches the 50 MHz offset is a
+doublet of charges a few hundred ps apart, far below the review's bound (which took the net charge
+as an impulse, DR-9), plus the leakage's pulse (0.11 nA at 125 °C: about −100 dBc; 5 nA gave
+−81.4 dBc in a scratch run with the tt parameters). Left out: inside the reset pulse the model's
+pump delivers its net charge as a constant current, while the transistor pump's current has a
+shape; the shape's share of one cycle's 50 MHz component at tt (pfdq current saved, |∫ i e^(−jωt)|
+0.554 fC against a net 0.546 fC) is about 0.09 fC, which by the review's scaling is near −80 dBc.
+
+## Divider through the stock flow (flow/divider/, heipl/dividerflow.py)
+
+`divider_flow` runs ORFS on sky130hd at 330 MHz and at 500 MHz (the ring's ceiling), repairing at
+three Liberty corners (slow ss_100C_1v60, cold ss_n40C_1v60, fast ff_n40C_1v95: at 1.60 V the cold
+slow Liberty is the slower one, about 0.8 ns more on this block, so the flow must see both), then
+times each routed layout with its parasitics one Liberty at a time with the SDC's 5 % derate.
+Figures of each attempt (helper runs of `python3 -m heipl.dividerflow`, NUM_CORES=2, this issue):
+
+- **The binary down-counter missed setup by 2.5 ns.** The first RTL (cnt, thr, a clamp, a
+  compare and a subtract) put about ten gates between cnt[2] and fb; at ss_n40C_1v60 a flop's
+  clock-to-output is 0.8 ns and an or4 1.15 ns. Worst setup −2.48 ns at 330 MHz, −3.58 ns at
+  500 MHz; hold +0.14 ns, routing clean, 0.468 mW at 300 MHz (over the plan's 0.3 mW). The flow's
+  repair gave up at both clocks, whatever ABC's delay target.
+- **Attempt 2, a one-hot token with a pattern register** (a scratch prototype equal to the first
+  RTL cycle for cycle in Icarus): +0.21 ns at 330 MHz, −0.72 ns at 500 MHz. Its select flop was a
+  set-type flop driving 16 loads (1.51 ns) in front of a mux (0.77 ns).
+- **Attempt 3, the token with the terminal count stored inverted in reset flops**: −0.015 ns at
+  500 MHz. Yosys had merged the two copies of the terminal flop (a keep on the variable saves only
+  the wire) and folded it into the pin decode's 4-input gates: tc_n drove 9 loads (0.93 ns) into
+  an or2b (0.66 ns).
+- **Kept: the same with keep on the two terminal flops' always_ff blocks and on the decode's
+  wires**, so that tc_n is one gate from every register but tok[3] (two). Worst setup +1.128 ns
+  at 330 MHz and +0.172 ns at 500 MHz (ss_n40C_1v60, tc_n_tok → nor2 → a21o → tok[3]), hold
+  +0.064 ns, routing clean, 0.298 mW at 300 MHz. It matches the first RTL cycle for cycle in
+  Icarus (200,706 compared outputs, n random every clock, random resets) and passes divider_tb
+  and divider_reset unchanged. Its limit, stated in its header: the token is not self-starting;
+  only reset (en low) puts it in a legal state, where the binary counter recovered by itself from
+  any state.
+- Traps met in the flow, each fixed in flow/divider/ or heipl/dividerflow.py: ORFS guessed ABC's
+  delay target from the SDC's text and read the Tcl variable's name (ABC_CLOCK_PERIOD_IN_PS set);
+  `openroad -exit` returns 0 after a Tcl error (timing.tcl catches and exits 1, and the script
+  insists on every figure); the clock tree's dummy load has no parasitics (the annotation check
+  skips drivers without loads); a plain input delay on rst_n made the flow add 1.7 ns of hold
+  buffers to the reset net (a half-period bound with no removal check: the reset is released
+  while the ring is stopped).

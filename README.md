@@ -23,19 +23,21 @@ synthesisable SystemVerilog that enters the transistor run through ngspice's d_c
 
 ## Results
 
-Made by one run of `bash .ci/run` on a clean clone of commit 5361ee5 (2026-12-20, 8 cores,
-2352 s in all: `signoff run signoff/cp.toml` 60 s, `signoff/heipl.toml` 2270 s), from
-spec/table.md and spec/values.csv of that run; rows in the limits' order, worst value over
-corners and temperatures and where. A second `bash .ci/run` on a clean clone of 2740153 (docs, a
-docstring and the crossed-corners doc since) gave every figure the same and took 2214 s, and a
-third on 7db5ca6 (the layout script tidied, its GDS unchanged, fault patches regenerated) the same
-in 2308 s. **HEIPL locks at every corner on transistors, with
-the charge pump drawn and extracted**: every row with the pump in it (lock, mismatch, op-amp and
-follower margins, the PFD/pump rows, power) simulates the pump's extracted netlist (Magic, C
-only); the other blocks are still schematics. signoff/cp.toml (the drawn pump alone: DRC, LVS,
-extraction, its mismatch row, the missing-contact fault) ends in **SIGNOFF PASS**;
-signoff/heipl.toml ends in SIGNOFF OPEN (the rows below marked open, each on signoff/pending with
-its reason), which is not a sign-off.
+Made by one run of `bash .ci/run` on a clean clone of commit 17faa5b (2026-12-20, 8 cores,
+2571 s in all: `signoff run signoff/cp.toml` 64 s, `signoff/heipl.toml` 2448 s; pytest 48 passed),
+from spec/table.md and spec/values.csv of that run; rows in the limits' order, worst value over
+corners and temperatures and where. **Every row of the specification is built and met at every
+corner**: HEIPL locks on transistors with the charge pump drawn and extracted (every row with the
+pump in it simulates the pump's extracted netlist, Magic, C only; the other blocks are schematics),
+the real-number model agrees with the transistors' lock time within 5.3 %, the spur on the model is
+below −91 dBc, and the divider passes its bench, its reset test and the stock flow at 330 and
+500 MHz. signoff/cp.toml (the drawn pump alone: DRC, LVS, extraction, its mismatch row, the
+missing-contact fault) ends in **SIGNOFF PASS**; signoff/heipl.toml ends in SIGNOFF OPEN, only for
+three rows of the project's own (marked open below, each on signoff/pending with its reason and
+three attempts), which is not a sign-off. All four planted faults were caught: the op-amp's inputs
+swapped (cp_mismatch 68–74 %), C2 five times too large (loop margin 38.1–40.3°), the terminal
+count one clock early (divider_bench 4000 failures), and a missing contact in the drawn pump
+(cp:lvs). The datasheet (docs/datasheet.md, `make datasheet`) is built from this run.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -48,19 +50,25 @@ its reason), which is not a sign-off.
 | opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 60.0° (tt 68.6, ss 75.6) | ff_1v98_125 | met (extracted) |
 | follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° | ff_1v98_125 | met (extracted) |
 | loop_phase_margin | ≥ 50° | 54.1° (fc 2.5 MHz) | ff_1v98_125 | met (pump extracted) |
-| reference_spur | ≤ −60 dBc | — | — | bench not built (open) |
+| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −91.7 dBc (tt −95.9, ss −93.4) | ff_1v98_125 | met (model, pump extracted) |
 | power, locked, tt | ≤ 4.5 mW | 1.284 mW | tt_1v80_27 | met (pump extracted) |
-| model_agreement | ≤ 20 % | — | — | model not built (open) |
-| divider_bench, divider_reset, divider_routing, divider_setup, divider_hold | 0, 0, 0, ≥ 0, ≥ 0 | — | — | benches not built (open) |
+| model_agreement, lock time | ≤ 20 % | 5.23 % (tt 0.00, ss 2.87) | ff_1v98_125 | met (model against transistors) |
+| divider_bench (Verilator, 4000 periods) | 0 failures | 0 | — | met (RTL) |
+| divider_reset (Icarus, clock held through reset) | 0 unknown | 0 of 5,964 samples | — | met (RTL) |
+| divider_routing (ORFS sky130hd) | 0 violations | 0 | — | met (flow) |
+| divider_setup, worse of 330 and 500 MHz | ≥ 0 ns | +0.172 ns (330 MHz: +1.128) | 500 MHz, ss_n40C_1v60 | met (flow, 5 % derate) |
+| divider_hold | ≥ 0 ns | +0.064 ns | ff_n40C_1v95 | met (flow, 5 % derate) |
 | static_phase_offset (stretch) | ±30 ps | +19.1 ps (tt +15.1, ss −14.2) | ff_1v98_125 | met (pump extracted) |
 | lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.792 µs | tt_1v80_27 | met (pump extracted) |
 | vco_ceiling (project's row), f at VDD | ≤ 500 MHz | 487.4 MHz | ff_1v98_125, −40 °C | met (schematic) |
 | pfd_reset (project's row), 32 fF lines | 120–200 ps | 295.7 ps (tt 205.4, ff 174.3) | ss_1v62_m40 | unmet at tt and ss (open) |
-| pfd_cp_gain (project's row) | 36–44 µA | 45.46 µA (tt 44.30, ff 43.98) | ss_1v62_m40 | unmet at tt and ss (open) |
-| pfd_cp_offset (project's row) | ±30 ps | −9.1 ps (tt −0.5, ff +1.3) | ss_1v62_m40 | met (pump extracted) |
+| pfd_cp_gain (project's row) | 36–44 µA | 45.32 µA (tt 44.86, ff 43.95) | ss_1v62_m40 | unmet at tt and ss (open) |
+| pfd_cp_offset (project's row) | ±30 ps | +13.0 ps (tt +4.3, ss −11.1) | ff_1v98_125 | met (pump extracted) |
 | match_settling (project's row) | ≤ 0.3 µs | 0.90 µs (ss 0.52, ff 0.86) | tt_1v80_27 | unmet (open) |
 
-Same run: acquisition_us 0.73 / 0.91 / 0.67 µs and match_us 1.63 / 1.43 / 1.53 µs at tt / ss / ff (the pump's matching
+Same run: model_lock_time_us 1.83 / 2.15 / 1.45 µs against 1.83 / 2.09 / 1.53 µs on transistors; the divider's
+power 0.298 mW at 300 MHz (its flow, typical Liberty) beside the analog 1.284 mW.
+acquisition_us 0.73 / 0.91 / 0.67 µs and match_us 1.63 / 1.43 / 1.53 µs at tt / ss / ff (the pump's matching
 loop holds before the lock at every corner); 147k / 144k / 148k time points a lock run (150k at N = 5); power_mw is averaged
 over the run's last 16 reference cycles, locked, and holds the analog blocks and the bench's
 10 µA bias only (d_cosim draws none). The circuit has 212 MOSFETs (the pump with its op-amp and
@@ -88,13 +96,41 @@ gates it, and compaction is left until the other blocks are drawn.
 `make layout-plot` redraws the picture above from the GDS with KLayout in batch. What the
 extraction moved and how each row was mended is in docs/design-notes.md, "Layout of the pump".
 
+### The real-number model and the reference spur
+
+model/pll_model.sv is the loop as its equations: the tri-state PFD with its reset pulse, the pump's
+up and down currents with the net charge of the reset pulse and the leakage, the filter R1–C1‖C2
+stepped exactly, the V2I's pole and the ring as f = f0 + Kvco·(v − v0), and rtl/divider.sv itself.
+It steps 1 ps at a time but keeps every edge's exact time, and runs in Verilator (`make model`).
+The lock bench first simulates the model's parameters at its own corner (heipl/modelparams.py:
+Kvco and f0 around the lock point, the V2I pole and R1, C1, C2 from an AC run of the netlist, the
+pump's currents at the lock voltage, the reset pulse and net charge of the PFD driving the pump,
+the leakage), then runs the transistors, then the model from the same start through the same lock
+detector: model_lock_time_us and model_error_pct. The `spur` bench does the same block runs with
+the leakage at 125 °C, starts the model locked, and takes the spectrum of its output over 200
+locked reference cycles (heipl/spur.py, tested on clocks with known sidebands): `make spur
+CORNER=...`. The mechanism and its limits are in docs/design-notes.md, "Real-number model".
+
+### The divider
+
+rtl/divider.sv divides by N = 4…8 (n < 4 acts as 4, n > 8 as 8), samples n only at its terminal
+count, and is cleared asynchronously by en. The first RTL, a binary counter, missed setup by
+3.6 ns at ss_n40C_1v60; it is now a one-hot token with one gate between registers (design notes,
+"Divider through the stock flow"). Its benches: rtl/divider_tb.sv (Verilator, self-checking, every
+period of 4000, N changed at random terminal counts, out-of-range pins), rtl/divider_reset_tb.sv
+(Icarus, the clock held still until after rst_n rises, every X or Z sample counted), and
+heipl/dividerflow.py with flow/divider/ (the kit's stock ORFS flow at 330 and 500 MHz, then the
+timing of each routed layout over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate,
+and the power at 300 MHz). The token is not self-starting: only a reset (en low) restores a legal
+state after an upset.
+
 ## Two commands
 
 On a fresh machine, from the project's root (each builds and installs what it needs: the Python
 packages of requirements.txt and the Verilated divider):
 
     make lock                      # the main job: whole circuit on transistors, lock bench at
-                                   # tt_1v80_27, N = 6 (50 MHz); CORNER=ss_1v62_m40 N=5 etc.
+                                   # tt_1v80_27, N = 6 (50 MHz), then the model; CORNER=ss_1v62_m40 N=5 etc.
     make test                      # the tests: pytest, then signoff run on every configuration
 
 `make lock CORNER=C N=K` runs the lock bench at any corner of the limits (tt_1v80_27,
@@ -106,6 +142,13 @@ took 10.5–11 minutes on one core of this machine with two others running besid
 ss and ff on the schematic pump, before this issue; about 147,000 time points each), and 24–26
 minutes with five others beside it on the extracted pump (the lock runs of this issue's signoff
 runs; 144,000–148,000 time points).
+After the transistor run, `make lock` simulates the model's parameters at the same corner and runs
+the model from the same start (model_lock_time_us, model_error_pct); standalone it takes the
+pump's schematic. Other targets: `make spur CORNER=C` (the spur bench in `signoff sim`, on the
+extracted pump), `make model` (the model's Verilator build), `make divider-tb`, `make
+divider-reset` and `make divider-flow` (the divider's benches and flow), `make datasheet
+ORIGIN='...'` (docs/datasheet.md and its plots from the last `signoff run` of heipl.toml, with its
+own ngspice runs in build/datasheet/: about 35 minutes two at a time).
 `make tables` writes the sizing tables (gm/ID, ID/W, gm/gds, fT against L and VGS of
 nfet_01v8, nfet_01v8_lvt and pfet_01v8, and the delay of a current-starved inverter, at the three
 corners) into build/tables/; the circuits' size comments cite them. `make crossed` runs each
@@ -128,10 +171,12 @@ a sign-off.
 | path | what |
 |---|---|
 | circuits/ | one block a file: bias, pfd, cp with cp_opamp and cp_buf, lpf, v2i, vco, buf; heipl.spice wires them; divider.spice brings in the RTL |
-| rtl/ | divider.sv (divide-by-N, 4…8, asynchronous reset from en), its d_cosim wrapper and make rule |
+| rtl/ | divider.sv (divide-by-N, 4…8, asynchronous reset from en), its d_cosim wrapper, its Verilator bench and Icarus reset test, and their make rules |
+| model/ | pll_model.sv (the loop's real-number model), pll_tb.sv (runs it with parameters from the command line), model.mk |
+| flow/ | divider/ (ORFS configuration, SDC, final timing script) and divider.mk |
 | benches/ | plain ngspice decks: vco, cp, opamp, follower, pfd, pfd_cp; divider_cosim (the divider alone) |
-| heipl/ | Python: sizing tables, the lock bench, the loop phase-margin bench, the crossed-corner runs, the lock detector, a raw-file reader |
+| heipl/ | Python: sizing tables, the lock bench, the loop phase-margin bench, the model's parameters and runner, the spur bench and measurement, the divider's flow bench, the datasheet generator, the crossed-corner runs, the lock detector, a raw-file reader |
 | layout/ | cp.py (the pump's layout script, gdstk) and plot.py (the layout's picture, KLayout in batch) |
 | signoff/ | heipl.toml (cells, benches, faults), cp.toml (the drawn pump: DRC, LVS, extraction, its row and fault), the locked limits, the open list `pending` |
 | tests/ | pytest tests, test waveforms in tests/cases/ (with their generator), planted faults in tests/faults/ |
-| docs/ | design-notes.md (each design failure, cause and fix), review.md (the review findings and their tests), crossed-corners.md (generated by `make crossed`), cp-layout.png (generated by `make layout-plot`) |
+| docs/ | datasheet.md and datasheet-*.png (generated by `make datasheet`), design-notes.md (each design failure, cause and fix), review.md (the review findings and their tests), crossed-corners.md (generated by `make crossed`), cp-layout.png (generated by `make layout-plot`) |

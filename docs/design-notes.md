@@ -486,6 +486,17 @@ Failures met on the way, each with its cause and fix:
   benches/pfd_cp.sp. On that rerun the PFD/pump gain at tt reads 44.86 µA (44.30 by meas integ)
   and the offset +4.3 ps (−0.5).
 
+In the CI run of 17faa5b (README): model lock 1.83 / 2.15 / 1.45 µs against 1.83 / 2.09 / 1.53 µs on
+transistors (model_error_pct 0.00 / 2.87 / 5.23 %); spur −95.9 / −93.4 / −91.7 dBc with a net
+charge per cycle (meas avg) of −0.55 / +0.71 / −1.00 fC and leakage at 125 °C of 0.114 / 0.111 /
+0.124 nA; PFD/pump gain 44.86 / 45.32 / 43.95 µA and offset +4.3 / −11.1 / +13.0 ps by meas avg.
+Where the model parts from the transistors: it has no matching loop (the pump's currents are their
+settled values at the lock voltage from the first cycle) and its ring is linear from the lock point
+down to 0 Hz, where the transistor ring keeps about 100 MHz below the V2I's turn-on; at ff its
+acquisition reads 1.13 µs against 0.67 µs on transistors: the transistors' first cycle within 0.5 %
+is a pass on the way up to a 314 MHz overshoot (their cycles read again from the run's lock.raw),
+and they re-enter the window at 1.13 µs, where the model does; the lock times agree within 5.3 %.
+
 The reference spur on the model. At lock the loop sits at the phase where the up pulse's extension
 cancels the reset pulse's net charge and the leakage, so what reaches the 50 MHz offset is a
 doublet of charges a few hundred ps apart, far below the review's bound (which took the net charge

@@ -15,13 +15,13 @@ unless another command is named.
 | DR-2 | no single op-amp input pair covers the window at ss | `cp` sweeps 0.5…VDD−0.5 V in 1/24 of the window (≤ 41 mV) at every corner; `opamp` in 0.1 V steps | run and passing for the rows, by another route than the plan's: the op-amp's nfet_01v8_lvt pair works from about 0.71 V at ss, and a parallel input on vref (an nfet diode, 0.77 / 0.75 / 0.74 V at ss / tt / ff) holds the replica at max(vctrl, vref); below vref the cascoded sources keep the match (cp_mismatch 0.22–0.37 % over the window at every corner, extracted). The plan's input range 0.3 V…VDD−0.4 V on the op-amp's own inputs is not met |
 | DR-3 | the V2I's threshold eats the window at ss | `vco` rows at −40, 27 and 125 °C at every corner; the V2I transfer in the `loop` bench's Z(s) run | run and passing for the rows (vco_low_end, vco_high_end, vco_ceiling at every corner and temperature); the plan's turn-on ≤ 0.5 V at ss, −40 °C is not met (f(0.5 V) = f(0) there, design notes) and Kvco at lock is 274 MHz/V at ss against the 300–430 budget (`loop` bench); the V2I transfer costs 0.5–1.5° of loop margin |
 | DR-4 | bridge levels, enable on a reference edge, edges paired by index | bridges in the divider's netlist at vdd/2, out_high = vdd, 10 ps; `en` at 30 ns mid-period in `lock`; pytest `slips` case of the lock detector; `lock` at ff | run and passing: circuits/divider.spice sets the bridges; `en` at 30 ns mid-period in heipl/lockbench.py; pytest `slips` passes; `lock` locks at ff (README's table) |
-| DR-5 | the divider is timed only to 330 MHz while the ring runs faster | `vco` prints f_vdd_mhz, held to 500 MHz by the project's row `vco_ceiling`; `divider_flow` at 500 MHz | vco part run and passing (vco_ceiling ≤ 500 MHz at every corner and temperature); the divider flow at 500 MHz comes with the divider's flow (open list) |
+| DR-5 | the divider is timed only to 330 MHz while the ring runs faster | `vco` prints f_vdd_mhz, held to 500 MHz by the project's row `vco_ceiling`; `divider_flow` at 500 MHz | run and passing: vco_ceiling ≤ 500 MHz at every corner and temperature; `divider_flow` times the routed divider at 330 and 500 MHz over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate: setup_slack_fmax_ns +0.172 ns (500 MHz, ss_n40C_1v60), setup_slack_330_ns +1.128 ns, and setup_slack_ns, the worse of the two, holds the row divider_setup; the first RTL (a binary counter) missed by 3.58 ns and was rebuilt as a one-hot token (design notes, "Divider through the stock flow") |
 | DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
 | DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 1.88 / 2.24 / 1.46 MHz at tt / ss / ff (extracted pump) |
 | DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.83 / 2.09 / 1.53 µs at tt / ss / ff (pump extracted); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in this issue's and the last issue's runs) |
-| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run: met at ff, 205 / 296 ps at tt / ss with the drawn pump's 32 fF line load and the PFD's drivers widened for it (open list, three attempts in the design notes); `spur` comes with the model (issue of the model, open list) |
+| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run: met at ff, 205 / 296 ps at tt / ss with the drawn pump's 32 fF line load and the PFD's drivers widened for it (open list, three attempts in the design notes); `spur` run and passing: −95.9 / −93.4 / −91.7 dBc at tt / ss / ff on the model, with the extracted pump's net charge per cycle at zero phase error (−0.55 / +0.71 / −1.00 fC) and its leakage at 125 °C (0.11–0.12 nA). The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
 | DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` of this issue, against 54–59° without it) |
-| DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | `lock` part run (power_mw 1.284 mW at tt: the analog blocks and the bench's bias only, pump extracted); `divider_flow` comes with the divider's flow (open list) |
+| DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | run: `lock` power_mw 1.284 mW at tt (the analog blocks and the bench's bias only, pump extracted); `divider_flow` power_mw 0.298 mW at 300 MHz (typical Liberty, activity at N = 6 stated in flow/divider/timing.tcl); the datasheet gives both, each with its run |
 
 ## Second review of the plan
 
@@ -31,8 +31,8 @@ design as built, and each that held for the plan is entered here in short.
 | case | what held for the plan | test or run that shows it | where it stands |
 |---|---|---|---|
 | 1 | The lock detector took the output frequency as N·f_fb, so a divider dividing by the wrong N (a reversed n[3:0] turns N = 8 into 4) would read as a 300 MHz lock | the lock detector computes each cycle's output frequency from clk_out's own threshold crossings and keeps fb edges for phase error and the divider period; pytest case `wrong_clk` (fb locked in period and phase from 37.5 MHz at N = 8, clk_out at 150 MHz) must report no lock | fixed; the case passes (`make test`) |
-| 2 | With no reset pin, rst_n follows en while the ring (the divider's clock) is stopped, so a synchronous reset would never act and the count and sampled N would start at random | rtl/divider.sv resets every register asynchronously on rst_n, to the terminal state, so the first clock edge samples the pin's N (its header states the rule; circuits/heipl.spice drives rst_n from en); benches/divider_cosim.sp holds the clock still through reset and checks the first period; the Icarus reset test with the clock held still until after rst_n rises is the `divider_reset` bench | the RTL is fixed; the Icarus test comes with the divider's benches (work order, step 3) and is on the open list |
-| 3 | Acquisition runs the divider above 330 MHz, and nothing held the ring's ceiling or the divider's timing there | the project's own row `vco_ceiling` holds f_vdd_mhz ≤ 500 MHz at every corner and temperature (signoff/heipl.toml); `divider_flow` will report setup_slack_ns as the worse of the 330 MHz and 500 MHz results | the ceiling row is built and run; the flow comes in step 3 and is on the open list with that rule |
+| 2 | With no reset pin, rst_n follows en while the ring (the divider's clock) is stopped, so a synchronous reset would never act and the count and sampled N would start at random | rtl/divider.sv resets every register asynchronously on rst_n, to the terminal state, so the first clock edge samples the pin's N (its header states the rule; circuits/heipl.spice drives rst_n from en); benches/divider_cosim.sp holds the clock still through reset and checks the first period; the Icarus reset test with the clock held still until after rst_n rises is the `divider_reset` bench | run and passing: `divider_reset` (rtl/divider_reset_tb.sv in Icarus) holds clk still until 80 ns after rst_n rises and counts 0 unknown fb samples of 5,964 (80 while the clock is held); the rebuilt RTL keeps the asynchronous reset to the terminal state |
+| 3 | Acquisition runs the divider above 330 MHz, and nothing held the ring's ceiling or the divider's timing there | the project's own row `vco_ceiling` holds f_vdd_mhz ≤ 500 MHz at every corner and temperature (signoff/heipl.toml); `divider_flow` will report setup_slack_ns as the worse of the 330 MHz and 500 MHz results | run and passing: vco_ceiling ≤ 500 MHz; `divider_flow` prints setup_slack_ns as the worse of the 330 MHz and 500 MHz results, +0.172 ns (the 500 MHz layout at ss_n40C_1v60) |
 
 
 ## Review of the first landing
@@ -40,8 +40,8 @@ design as built, and each that held for the plan is entered here in short.
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
 | R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.90 / 0.52 / 0.86 µs at tt / ss / ff on the drawn pump: unmet at every corner (open list), though the match holds from 1.43–1.63 µs, before the lock at every corner |
-| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump: the drawn lines (25.5–31.6 fF) first cut the reset-only pulse (gain 59–61 µA, no lock at ss); the PFD's drivers are 1.6 times wider for them: gain 44.30 / 45.46 / 43.98 µA at tt / ss / ff, unmet at tt and ss (open list, three attempts in the design notes); offset −0.5 / −9.1 / +1.3 ps, met at every corner |
-| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs (pump 110, PFD 38, the rest 64) and the extracted pump's 1,273 wiring capacitors; 144k–150k time points a lock run; CI 2352 s on 8 cores (README) |
+| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump: the drawn lines (25.5–31.6 fF) first cut the reset-only pulse (gain 59–61 µA, no lock at ss); the PFD's drivers are 1.6 times wider for them: gain 44.86 / 45.32 / 43.95 µA at tt / ss / ff, unmet at tt and ss (open list, three attempts in the design notes); offset +4.3 / −11.1 / +13.0 ps, met at every corner (net charge by `meas avg`: ngspice's `meas integ` read short on these currents, design notes) |
+| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs (pump 110, PFD 38, the rest 64) and the extracted pump's 1,273 wiring capacitors; 144k–150k time points a lock run; CI 2571 s on 8 cores with the model, spur and divider benches (README) |
 | R-4 | the review table said false things | reading | fixed: rows DR-10 and DR-11 above say what is true |
 | R-5 | a circuit comment named people; the README's run time was not the measured one | reading | fixed: lpf.spice's port note rewritten; the README gives the measured lock-run time with its run |
 | R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run: the drawn pump loads the lines with 25.5–31.6 fF, so the bench loads each with 32 fF and the PFD's drivers are 1.6 times wider; PFD power 42.4 / 33.9 / 61.1 µW at tt / ss / ff (over 50 at ff); reset 205 / 296 / 174 ps at tt / ss / ff: unmet at tt and ss (open list) |
@@ -57,4 +57,4 @@ design as built, and each that held for the plan is entered here in short.
 | RR-1 | a plain Miller op-amp cannot slew 5 V/µs and keep its margin | `opamp` (phase margin) and `lock` (match_us) at every corner | run: split tails joined by 230 kΩ (Gm ≈ 8 µS) with a 5 µA tail each; margin 60.0° or more at every corner on the drawn pump, with the units' trim gates fed through 150 kΩ (design notes); match_lag_us unmet (R-1) |
 | RR-2 | holding the op-amp's output while vctrl is low winds the replica up | `lock` prints match_us at every corner | run: the loop stays closed, fed max(vctrl, vref) (vref an nfet diode at 0.74–0.77 V, not 0.5 V: the input pair's tails need it at ss); en low keeps the loop running, so rep starts at vref and pgate at its matched value |
 | RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased extracted cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.1 / 58.7 / 54.1° at tt / ss / ff |
-| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in all, pump 110, PFD 38, the rest 64; CI 2352 s on 8 cores with the pump extracted |
+| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in all, pump 110, PFD 38, the rest 64; CI 2571 s on 8 cores with the pump extracted |

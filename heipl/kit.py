@@ -77,3 +77,28 @@ def cells_netlist(cells: list[str], workdir: Path) -> Path:
     path = workdir / "cells.spice"
     path.write_text("\n".join(parts))
     return path
+
+
+class BenchSetupError(RuntimeError):
+    """A command bench was started neither by signoff nor with a corner."""
+
+
+def bench_inputs(cells: list[str], corner: str | None, workdir: Path
+                 ) -> tuple[Path, Path, Path, float]:
+    """(header, netlist, run folder, vdd) of a command bench.
+
+    With a corner (a standalone run): the corner's model header and the cells' schematics, written
+    into workdir. Without one: signoff's $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
+    $SIGNOFF_VDD (the extracted pump where the configuration has its layout)."""
+    if corner:
+        workdir = workdir.resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        hdr = workdir / "header.spice"
+        hdr.write_text(header(corner))
+        return hdr, cells_netlist(cells, workdir), workdir, corners()[corner]["vdd"]
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as e:
+        raise BenchSetupError(f"{e} is not set; give --corner to run outside signoff") from None

@@ -36,7 +36,6 @@ Standalone (make lock): python3 -m heipl.lockbench --corner CORNER --n N [--fref
 from __future__ import annotations
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
@@ -165,22 +164,13 @@ def main() -> int:
     args = ap.parse_args()
     f_ref = args.fref or F_OUT / args.n
 
-    if args.corner:
-        workdir = Path(args.workdir or ROOT / "build" / "lock" / f"{args.corner}_n{args.n}").resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        (workdir / "header.spice").write_text(kit.header(args.corner))
-        header = workdir / "header.spice"
-        netlist = kit.cells_netlist(CELLS, workdir)
-        vdd = kit.corners()[args.corner]["vdd"]
-    else:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            workdir = Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as e:
-            print(f"lock bench: {e} is not set; give --corner to run outside signoff", file=sys.stderr)
-            return 2
+    try:
+        header, netlist, workdir, vdd = kit.bench_inputs(
+            CELLS, args.corner,
+            Path(args.workdir or ROOT / "build" / "lock" / f"{args.corner}_n{args.n}"))
+    except kit.BenchSetupError as e:
+        print(f"lock bench: {e}", file=sys.stderr)
+        return 2
     so = divider_so()
     params = None
     if args.model:
@@ -189,8 +179,8 @@ def main() -> int:
             print(f"lock bench: {model.BIN} is missing; build it with `make model`", file=sys.stderr)
             return 1
         try:
-            params = modelparams.simulate(Path(header).resolve(), Path(netlist).resolve(),
-                                          workdir, vdd, log=lambda m: print(f"lock bench: {m}"))
+            params = modelparams.simulate(header, netlist, workdir, vdd,
+                                          log=lambda m: print(f"lock bench: {m}"))
         except (modelparams.LoopError, ValueError, OSError) as e:
             print(f"lock bench: model parameters: {e}", file=sys.stderr)
             return 1

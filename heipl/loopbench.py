@@ -35,7 +35,6 @@ Standalone: python3 -m heipl.loopbench --corner tt_1v80_27 [--workdir DIR].
 from __future__ import annotations
 
 import argparse
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -381,22 +380,13 @@ def main() -> int:
     ap.add_argument("--corner", default=None, help="standalone run at a corner of the limits")
     ap.add_argument("--workdir", default=None)
     args = ap.parse_args()
-    if args.corner:
-        workdir = Path(args.workdir or ROOT / "build" / "sim-loop" / f"standalone_{args.corner}").resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        header = workdir / "header.spice"
-        header.write_text(kit.header(args.corner))
-        netlist = kit.cells_netlist(CELLS, workdir)
-        vdd = kit.corners()[args.corner]["vdd"]
-    else:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as e:
-            print(f"loop bench: {e} is not set; give --corner to run outside signoff", file=sys.stderr)
-            return 2
+    try:
+        header, netlist, workdir, vdd = kit.bench_inputs(
+            CELLS, args.corner,
+            Path(args.workdir or ROOT / "build" / "sim-loop" / f"standalone_{args.corner}"))
+    except kit.BenchSetupError as e:
+        print(f"loop bench: {e}", file=sys.stderr)
+        return 2
     try:
         figs = run(header, netlist, workdir, vdd)
     except (LoopError, ValueError, OSError) as e:

@@ -25,7 +25,6 @@ signoff, on the extracted pump).
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -87,22 +86,13 @@ def main() -> int:
     ap.add_argument("--corner", default=None, help="standalone run at a corner of the limits")
     ap.add_argument("--workdir", default=None)
     args = ap.parse_args()
-    if args.corner:
-        workdir = Path(args.workdir or kit.ROOT / "build" / "spur" / args.corner).resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        header = workdir / "header.spice"
-        header.write_text(kit.header(args.corner))
-        netlist = kit.cells_netlist(modelparams.CELLS, workdir)
-        vdd = kit.corners()[args.corner]["vdd"]
-    else:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as e:
-            print(f"spur bench: {e} is not set; give --corner to run outside signoff", file=sys.stderr)
-            return 2
+    try:
+        header, netlist, workdir, vdd = kit.bench_inputs(
+            modelparams.CELLS, args.corner,
+            Path(args.workdir or kit.ROOT / "build" / "spur" / str(args.corner)))
+    except kit.BenchSetupError as e:
+        print(f"spur bench: {e}", file=sys.stderr)
+        return 2
     try:
         figs = run(header, netlist, workdir, vdd)
     except (modelparams.LoopError, model.ModelError, spur.SpurError, ValueError, OSError) as e:

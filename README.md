@@ -37,7 +37,10 @@ three rows of the project's own (marked open below, each on signoff/pending with
 three attempts), which is not a sign-off. All four planted faults were caught: the op-amp's inputs
 swapped (cp_mismatch 68–74 %), C2 five times too large (loop margin 38.1–40.3°), the terminal
 count one clock early (divider_bench 4000 failures), and a missing contact in the drawn pump
-(cp:lvs). The datasheet (docs/datasheet.md, `make datasheet`) is built from this run.
+(cp:lvs). The datasheet (docs/datasheet.md, `make datasheet`) is built from this run. A second
+`bash .ci/run` on a clean clone of ed6098a (the lock, loop and spur benches share one reader of
+signoff's environment; docs and the datasheet since) gave every figure of spec/values.csv the same
+and took 2509 s.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|

@@ -1,11 +1,12 @@
 # HEIPL: 300 MHz integer-N charge-pump PLL hard macro on SKY130.
-#   make lock [CORNER=tt_1v80_27] [N=6]   whole circuit on transistors, lock bench at one corner
-#                                         (then the real-number model at the same corner)
-#   make spur [CORNER=tt_1v80_27]         the reference spur on the model (signoff sim, extracted pump)
+#   make lock [CORNER=tt_1v80_27] [N=6]   the lock bench on the extracted macro (signoff sim), then the
+#                                         real-number model at the same corner
+#   make spur [CORNER=tt_1v80_27]         the reference spur on the model (signoff sim, extracted leaves)
 #   make model                            the loop's real-number model (Verilator): build/model/pll_tb
 #   make test                             pytest, then signoff run on every configuration (CI)
-#   make layout                           the drawn pump (layout/cp.py): build/layout/cp.gds
-#   make layout-plot                      docs/cp-layout.png from the built GDS (KLayout in batch)
+#   make gds                              every drawn leaf's GDS (layout/NAME.py): build/layout/NAME.gds
+#   make layout                           make gds, then signoff's DRC, LVS and extraction on each leaf
+#   make layout-plot                      docs/NAME-layout.png from the built GDS (KLayout in batch)
 #   make datasheet [ORIGIN='...']         docs/datasheet.md from the last signoff run (make test first);
 #                                         ORIGIN says what made that run
 #   make tables                           gm/ID, ID/W, gm/gds, fT and starved-inverter delay tables
@@ -14,10 +15,13 @@ PYTHON  ?= python3
 CORNER  ?= tt_1v80_27
 N       ?= 6
 BUILD   := build
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the drawn leaves (layout/NAME.py draws build/layout/NAME.gds; signoff/NAME.toml signs it off) and
+# the small configurations that run beside heipl.toml (lpf's leaf is not drawn yet)
+LEAVES  := cp vco pfd bias
+SMALL   := $(LEAVES) lpf
+GDS     := $(LEAVES:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all deps tables divider layout lock spur test pytest signoff clean
+.PHONY: all deps tables divider gds layout lock spur test pytest signoff clean
 
 all: divider model tables
 
@@ -32,36 +36,68 @@ $(BUILD)/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
-# the pump's layout: a gdstk script reading the schematic (signoff checks DRC, LVS and extraction)
-layout: deps
-	$(PYTHON) layout/cp.py $(BUILD)/layout/cp.gds
+# each leaf's layout: a gdstk script reading the leaf's schematic, with layout/devices.py's primitives
+gds: deps
+	@mkdir -p $(BUILD)/layout
+	@for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py $(BUILD)/layout/$$leaf.gds || exit 1; done
 
-# the layout's picture for the docs, drawn by KLayout's renderer in batch ($PYTHON_EXE has klayout)
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+# the drawn leaves, then Magic DRC (and the kit's KLayout deck), netgen LVS and extraction on each,
+# by signoff (--only: a check of the layouts, not a sign-off); each configuration's verdict printed
+layout: gds
+	@rc=0; for leaf in $(LEAVES); do \
+	  signoff run signoff/$$leaf.toml --only drc,lvs,pex --out $(BUILD)/layout/signoff-$$leaf \
+	    > $(BUILD)/layout/signoff-$$leaf.log 2>&1 || rc=1; \
+	  grep -E '^(PASS|FAIL|OPEN|N/A|ERROR) |^figures:|^SIGNOFF' $(BUILD)/layout/signoff-$$leaf.log \
+	    | sed "s/^/$$leaf: /"; \
+	done; exit $$rc
+
+# the leaves' pictures for the docs: KLayout's renderer in batch, the port names by Pillow
 .PHONY: layout-plot
-layout-plot: layout
-	$(KLAYOUT_PY) layout/plot.py $(BUILD)/layout/cp.gds docs/cp-layout.png
+layout-plot: gds
+	@for leaf in $(LEAVES); do $(PYTHON) layout/plot.py $(BUILD)/layout/$$leaf.gds docs/$$leaf-layout.png \
+	  || exit 1; done
 
 tables: deps
 	$(PYTHON) -m heipl.tables $(BUILD)/tables
 
 divider: divider-cosim
 
-lock: deps divider model
-	$(PYTHON) -m heipl.lockbench --corner $(CORNER) --n $(N) --model
+# the lock bench as signoff runs it (the drawn leaves extracted, the divide ratio from -D n=N, the
+# reference at 300 MHz / N), its progress shown while it runs and its verdict line last; it exits 0
+# when the lock meets the specification's 3 us (signoff's rows at this corner are printed above it)
+LOCKDIR = $(BUILD)/lock/$(CORNER)_n$(N)
+lock: deps divider model gds
+	@rm -rf $(LOCKDIR); mkdir -p $(BUILD)/lock
+	@signoff sim -D n=$(N) signoff/heipl.toml lock --corner $(CORNER) --out $(LOCKDIR) \
+	  > $(LOCKDIR).log 2>&1 & pid=$$!; log=$(LOCKDIR)/spec/lock/$(CORNER)/command.log; \
+	  while kill -0 $$pid 2>/dev/null && [ ! -f $$log ]; do sleep 2; done; \
+	  [ -f $$log ] && tail -n +1 --pid=$$pid -f $$log | grep --line-buffered -E 'progress|parameters:'; \
+	  wait $$pid; rc=$$?; cat $(LOCKDIR).log; \
+	  grep -hE '^(lock_time_us|acquisition_us|match_us|spo_ps|power_mw|model_|time_points)' $$log; \
+	  verdict=$$(grep -h '^lock bench: \(lock in\|no lock in\)' $$log); \
+	  [ -n "$$verdict" ] || { echo "make lock: the bench printed no verdict (signoff sim exit $$rc; see $$log)"; exit 1; }; \
+	  echo "$$verdict"; case "$$verdict" in *" meets "*) exit 0;; *) exit 1;; esac
 
-# the spur bench in signoff at one corner, so that it takes the extracted pump (signoff extracts
-# build/layout/cp.gds); figures and run folder in build/spur/CORNER/
-spur: deps model layout
+# the spur bench in signoff at one corner, so that it takes the extracted leaves; figures and run
+# folder in build/spur/CORNER/
+spur: deps model gds
 	signoff sim signoff/heipl.toml spur --corner $(CORNER) --out $(BUILD)/spur/$(CORNER)
 
 pytest: deps divider model
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps divider model layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$(date +%s); \
-	  signoff run $$c; rc=$$?; echo "== signoff run $$c: exit $$rc after $$(( $$(date +%s) - t0 )) s"; \
-	  [ $$rc -eq 0 ] || exit $$rc; done
+# heipl.toml (every row of the specification) and, beside it on two cores, the leaves' small
+# configurations one after another; heipl.toml's output follows theirs. Exit non-zero if any failed.
+SMALL_J ?= 2
+signoff: deps divider model gds
+	@mkdir -p $(BUILD); t0=$$(date +%s); \
+	  ( signoff run signoff/heipl.toml > $(BUILD)/signoff-heipl.log 2>&1; echo $$? > $(BUILD)/signoff-heipl.rc ) & \
+	  rc=0; for c in $(SMALL); do echo "== signoff run signoff/$$c.toml (beside heipl.toml)"; t1=$$(date +%s); \
+	    signoff run -j $(SMALL_J) signoff/$$c.toml; r=$$?; [ $$r -eq 0 ] || rc=$$r; \
+	    echo "== signoff run signoff/$$c.toml: exit $$r after $$(( $$(date +%s) - t1 )) s"; done; \
+	  wait; echo "== signoff run signoff/heipl.toml"; cat $(BUILD)/signoff-heipl.log; r=$$(cat $(BUILD)/signoff-heipl.rc); \
+	  echo "== signoff run signoff/heipl.toml: exit $$r after $$(( $$(date +%s) - t0 )) s"; \
+	  [ $$r -eq 0 ] || rc=$$r; exit $$rc
 
 test: pytest signoff
 
@@ -70,7 +106,7 @@ clean:
 
 # the datasheet, from the last finished run of signoff/heipl.toml and signoff/cp.toml (make test
 # or make signoff first): docs/datasheet.md and its plots docs/datasheet-*.png, beside the
-# layout's picture docs/cp-layout.png (make layout-plot). Its own ngspice runs (VCO tuning, pump
+# leaves' pictures docs/NAME-layout.png (make layout-plot). Its own ngspice runs (VCO tuning, pump
 # currents, PFD/pump transfer, pump current per code; one thread each, two at a time) go in
 # build/datasheet/, which it reuses while their decks and cells are unchanged.
 .PHONY: datasheet

@@ -1,14 +1,13 @@
 * ------------------------------------------------------------------------------------------------
 * cp bench: up/down matching over the control window, code 4
 * ------------------------------------------------------------------------------------------------
-* Rows cp_mismatch and cp_mismatch_random; also the DR-1 start currents, the code-4 current and the
-* leakage with both switches off.
-* Three cp instances at code 4 (icp2 = 1, en = 1), each with opa_out and pgate joined, an ideal
+* Rows cp_mismatch and cp_mismatch_random; also the DR-1 start currents and the code-4 current (the
+* leakage of vctrl is the model's, from its own run of the idle pump, filter and vco: heipl.modelparams).
+* Two cp instances at code 4 (icp2 = 1, en = 1), each with opa_out and pgate joined, an ideal
 * 10 uA sink on ib_cp standing in for the bias block, and its output held by the source vo through
 * its own 0 V ammeter; static switch levels:
 *   XP  up = 1 and dn = 1: its output current is Iup - Idn of one pump;
-*   XU  up only: Iup, for the mean in the figure's denominator and for the DR-1 currents;
-*   XL  both off: leakage.
+*   XU  up only: Iup, for the mean in the figure's denominator and for the DR-1 currents.
 * The matching is taken inside one instance (XP), not between an up-only and a down-only copy:
 * in the mismatch run each instance draws its own mismatch (its own replica, op-amp and bias
 * mirrors), so two copies would give the spread between two pumps. Each source sees the same
@@ -20,45 +19,41 @@
 * unaffected.)
 * vo is a staircase, not a .dc sweep: with signoff's ngspice settings (ngbehavior=hsa) every .dc or
 * alter/op point of this high-gain loop restarts with gmin stepping (2.3 min a corner), while a
-* transient carries the solution from step to step. vo starts at VDD-0.5 V (operating point),
-* descends through the window in 24 equal steps of (VDD-1)/24 (33 mV at 1.8 V, <= 41 mV at every
-* corner), each held 3 us (the op-amp loop crosses over at >= 1.6 MHz), then 0.25 V (8 us) and
-* 0 V (4 us); each current is read 20 ns before its step ends, so the replica's lag behind a
+* transient carries the solution from step to step. vo starts at VDD-0.5 V (operating point, held
+* 2 us), descends through the window in 20 equal steps of (VDD-1)/20 (40 mV at 1.8 V, <= 49 mV at
+* every corner, review DR-2), each held 1.5 us (the op-amp loop crosses over at >= 1.6 MHz and its
+* zero's time constant is 0.2 us: 7.5 of them), then 0.25 V (8 us) and 0 V (4 us); each current is
+* read 20 ns before its step ends, so the replica's lag behind a
 * moving vctrl (C_rep*dV/dt) does not enter.
-* Prints: mismatch_pct = max |Iup - Idn| / ((Iup + Idn)/2) * 100 over the 25 window points;
+* Prints: mismatch_pct = max |Iup - Idn| / ((Iup + Idn)/2) * 100 over the 21 window points;
 *         iup_0v_ua, iup_0v25_ua = up current with the output at 0 V and 0.25 V (DR-1);
-*         icp_ua = (Iup + Idn)/2 at the window point nearest VDD/2 (code 4 = 40 uA +-10 %);
-*         leak_na = largest |output current| over the window points with up = dn = 0.
+*         icp_ua = (Iup + Idn)/2 at the window point nearest VDD/2 (code 4 = 40 uA +-10 %).
 
 vdd vdd 0 {vdd}
-vo vo 0 pwl(0 {vdd-0.5-0*(vdd-1)/24}
-+ 4.00u {vdd-0.5-0*(vdd-1)/24} 4.01u {vdd-0.5-1*(vdd-1)/24}
-+ 7.00u {vdd-0.5-1*(vdd-1)/24} 7.01u {vdd-0.5-2*(vdd-1)/24}
-+ 10.00u {vdd-0.5-2*(vdd-1)/24} 10.01u {vdd-0.5-3*(vdd-1)/24}
-+ 13.00u {vdd-0.5-3*(vdd-1)/24} 13.01u {vdd-0.5-4*(vdd-1)/24}
-+ 16.00u {vdd-0.5-4*(vdd-1)/24} 16.01u {vdd-0.5-5*(vdd-1)/24}
-+ 19.00u {vdd-0.5-5*(vdd-1)/24} 19.01u {vdd-0.5-6*(vdd-1)/24}
-+ 22.00u {vdd-0.5-6*(vdd-1)/24} 22.01u {vdd-0.5-7*(vdd-1)/24}
-+ 25.00u {vdd-0.5-7*(vdd-1)/24} 25.01u {vdd-0.5-8*(vdd-1)/24}
-+ 28.00u {vdd-0.5-8*(vdd-1)/24} 28.01u {vdd-0.5-9*(vdd-1)/24}
-+ 31.00u {vdd-0.5-9*(vdd-1)/24} 31.01u {vdd-0.5-10*(vdd-1)/24}
-+ 34.00u {vdd-0.5-10*(vdd-1)/24} 34.01u {vdd-0.5-11*(vdd-1)/24}
-+ 37.00u {vdd-0.5-11*(vdd-1)/24} 37.01u {vdd-0.5-12*(vdd-1)/24}
-+ 40.00u {vdd-0.5-12*(vdd-1)/24} 40.01u {vdd-0.5-13*(vdd-1)/24}
-+ 43.00u {vdd-0.5-13*(vdd-1)/24} 43.01u {vdd-0.5-14*(vdd-1)/24}
-+ 46.00u {vdd-0.5-14*(vdd-1)/24} 46.01u {vdd-0.5-15*(vdd-1)/24}
-+ 49.00u {vdd-0.5-15*(vdd-1)/24} 49.01u {vdd-0.5-16*(vdd-1)/24}
-+ 52.00u {vdd-0.5-16*(vdd-1)/24} 52.01u {vdd-0.5-17*(vdd-1)/24}
-+ 55.00u {vdd-0.5-17*(vdd-1)/24} 55.01u {vdd-0.5-18*(vdd-1)/24}
-+ 58.00u {vdd-0.5-18*(vdd-1)/24} 58.01u {vdd-0.5-19*(vdd-1)/24}
-+ 61.00u {vdd-0.5-19*(vdd-1)/24} 61.01u {vdd-0.5-20*(vdd-1)/24}
-+ 64.00u {vdd-0.5-20*(vdd-1)/24} 64.01u {vdd-0.5-21*(vdd-1)/24}
-+ 67.00u {vdd-0.5-21*(vdd-1)/24} 67.01u {vdd-0.5-22*(vdd-1)/24}
-+ 70.00u {vdd-0.5-22*(vdd-1)/24} 70.01u {vdd-0.5-23*(vdd-1)/24}
-+ 73.00u {vdd-0.5-23*(vdd-1)/24} 73.01u {vdd-0.5-24*(vdd-1)/24}
-+ 76.00u {vdd-0.5-24*(vdd-1)/24} 76.01u 0.25
-+ 84.00u 0.25 84.01u 0
-+ 88.00u 0)
+vo vo 0 pwl(0 {vdd-0.5-0*(vdd-1)/20}
++ 2.00u {vdd-0.5-0*(vdd-1)/20} 2.01u {vdd-0.5-1*(vdd-1)/20}
++ 3.50u {vdd-0.5-1*(vdd-1)/20} 3.51u {vdd-0.5-2*(vdd-1)/20}
++ 5.00u {vdd-0.5-2*(vdd-1)/20} 5.01u {vdd-0.5-3*(vdd-1)/20}
++ 6.50u {vdd-0.5-3*(vdd-1)/20} 6.51u {vdd-0.5-4*(vdd-1)/20}
++ 8.00u {vdd-0.5-4*(vdd-1)/20} 8.01u {vdd-0.5-5*(vdd-1)/20}
++ 9.50u {vdd-0.5-5*(vdd-1)/20} 9.51u {vdd-0.5-6*(vdd-1)/20}
++ 11.00u {vdd-0.5-6*(vdd-1)/20} 11.01u {vdd-0.5-7*(vdd-1)/20}
++ 12.50u {vdd-0.5-7*(vdd-1)/20} 12.51u {vdd-0.5-8*(vdd-1)/20}
++ 14.00u {vdd-0.5-8*(vdd-1)/20} 14.01u {vdd-0.5-9*(vdd-1)/20}
++ 15.50u {vdd-0.5-9*(vdd-1)/20} 15.51u {vdd-0.5-10*(vdd-1)/20}
++ 17.00u {vdd-0.5-10*(vdd-1)/20} 17.01u {vdd-0.5-11*(vdd-1)/20}
++ 18.50u {vdd-0.5-11*(vdd-1)/20} 18.51u {vdd-0.5-12*(vdd-1)/20}
++ 20.00u {vdd-0.5-12*(vdd-1)/20} 20.01u {vdd-0.5-13*(vdd-1)/20}
++ 21.50u {vdd-0.5-13*(vdd-1)/20} 21.51u {vdd-0.5-14*(vdd-1)/20}
++ 23.00u {vdd-0.5-14*(vdd-1)/20} 23.01u {vdd-0.5-15*(vdd-1)/20}
++ 24.50u {vdd-0.5-15*(vdd-1)/20} 24.51u {vdd-0.5-16*(vdd-1)/20}
++ 26.00u {vdd-0.5-16*(vdd-1)/20} 26.01u {vdd-0.5-17*(vdd-1)/20}
++ 27.50u {vdd-0.5-17*(vdd-1)/20} 27.51u {vdd-0.5-18*(vdd-1)/20}
++ 29.00u {vdd-0.5-18*(vdd-1)/20} 29.01u {vdd-0.5-19*(vdd-1)/20}
++ 30.50u {vdd-0.5-19*(vdd-1)/20} 30.51u {vdd-0.5-20*(vdd-1)/20}
++ 32.00u {vdd-0.5-20*(vdd-1)/20} 32.01u 0.25
++ 40.00u 0.25 40.01u 0
++ 44.00u 0)
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -71,33 +66,24 @@ ip ibp 0 10u
 XU hi lo lo hi lo lo hi hi ibu vou opu opu vdd 0 cp
 vmu vo vou 0
 iu ibu 0 10u
-* both off: up=0 upb=1 dn=0 dnb=1
-XL lo hi lo hi lo lo hi hi ibl vol opl opl vdd 0 cp
-vml vo vol 0
-il ibl 0 10u
 
-.tran 20n 88.00u 0 50n
+.tran 20n 44.00u 0 50n
 
 .control
 set num_threads=1
 run
-linearize v(vdd) v(vo) i(vmp) i(vmu) i(vml)
-* window point k (k = 0 at VDD-0.5 V) is read at index 199 (k = 0) or 349 + 150*(k-1)
-* of the 20 ns grid, 20 ns before its step ends; 0.25 V at 4199, 0 V at 4399
-let nw = 25
+linearize v(vdd) v(vo) i(vmp) i(vmu)
+* window point k (k = 0 at VDD-0.5 V) is read at index 99 + 75*k of the 20 ns grid, 20 ns before
+* its step ends; 0.25 V at 1999, 0 V at 2199
+let nw = 21
 let inet = vector(nw)
 let iu = vector(nw)
-let il = vector(nw)
 let vw = vector(nw)
 let k = 0
 while k lt nw
-  let j = 199 + 150 * k
-  if k = 0
-    let j = 199
-  end
+  let j = 99 + 75 * k
   let inet[k] = -i(vmp)[j]
   let iu[k] = -i(vmu)[j]
-  let il[k] = abs(i(vml)[j])
   let vw[k] = v(vo)[j]
   let k = k + 1
 end
@@ -107,18 +93,16 @@ let okw = (abs(vw[0] - vtop) lt 1e-3) and (abs(vw[nw - 1] - 0.5) lt 1e-3)
 let imean = iu - inet / 2
 let err = abs(inet) / imean * 100
 let mism = vecmax(err)
-let lk = vecmax(il) * 1e9
-let imid = imean[12] * 1e6
-let i025 = -i(vmu)[4199] * 1e6
-let v025 = v(vo)[4199]
-let i0 = -i(vmu)[4399] * 1e6
-let v0 = v(vo)[4399]
+let imid = imean[10] * 1e6
+let i025 = -i(vmu)[1999] * 1e6
+let v025 = v(vo)[1999]
+let i0 = -i(vmu)[2199] * 1e6
+let v0 = v(vo)[2199]
 let okl = (abs(v025 - 0.25) lt 1e-3) and (abs(v0) lt 1e-3)
-print vw inet iu err il
+print vw inet iu err
 if okw
   echo "mismatch_pct = $&mism"
   echo "icp_ua = $&imid"
-  echo "leak_na = $&lk"
 end
 if okl
   echo "iup_0v25_ua = $&i025"

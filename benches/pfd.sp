@@ -5,12 +5,13 @@
 *   x0  ref and fb rise together -> reset_ps, skew_ps, complement offsets, swing_min_pct, power_uw
 *   xp  ref leads fb by 50 ps    -> gain_p50_ps (up pulse growth over the 0 ps pulse)
 *   xm  fb leads ref by 50 ps    -> gain_m50_ps (dn pulse growth); both ~50 with no dead zone
-*   xh  as x0 with 45 fF a line  -> reset30_ps, skew30_ps, compl30_ps, swing_min30_pct, power30_uw
+*   xh  as x0 with 55 fF a line  -> reset30_ps, skew30_ps, compl30_ps, swing_min30_pct, power30_uw
 *                                   (a heavier load still works; the names keep their first load's 30)
-* Each output of x0, xp, xm carries cl = 32 fF: the drawn pump loads up, upb, dn, dnb with
+* Each output of x0, xp, xm carries cl = 42 fF: the drawn pump loads up, upb, dn, dnb with
 * 31.6, 31.4, 25.5 and 25.7 fF (switch gates, wiring and the MIM padding caps XCLUB, XCLDN, XCLDB;
-* an AC run on the extracted pump, code 4, tt, a scratch deck of this session not kept; 20.8 / 18.5 / 16.4 / 16.8 fF
-* on the schematic).
+* an AC run on the extracted pump, code 4, tt; 20.8 / 18.5 / 16.4 / 16.8 fF on the schematic), and
+* the plan's top-level wire estimate adds 10 fF a line. The heavier copy's 55 fF is the heaviest
+* line with twice the wire estimate and some margin.
 * 50 MHz clocks with 50 ps edges (the divider's bridges ramp in <= 60 ps); en rises at 20 ns, mid low phase, with the
 * clocks already running: dis_max_mv is the highest up/dn of copy xp while en is low. Figures from
 * the third cycle after en (edges at 65 ns); power over two whole cycles (45-85 ns) from copy x0's
@@ -20,9 +21,9 @@
 * swing_min_pct: the least of the up, dn peaks and vdd minus the upb, dnb troughs during the
 * 0 ps overlap, in % of vdd.
 * Every figure is printed only if each measure it uses succeeded (measures are preset to -1).
-* Run: signoff sim signoff/heipl.toml pfd --corner tt_1v80_27 --out build/sim-pfd2/tt
+* Run: signoff sim signoff/pfd.toml pfd --corner tt_1v80_27 --out build/pfd-work/tt
 
-.param per=20n tr=50p step=50p cl=32f clh=45f
+.param per=20n tr=50p step=50p cl=42f clh=55f
 
 v0 vdd 0 {vdd}
 vp vddp 0 {vdd}
@@ -57,7 +58,7 @@ cmub upbm 0 {cl}
 cmd dnm 0 {cl}
 cmdb dnbm 0 {cl}
 
-* copy h: together, 45 fF a line
+* copy h: together, 55 fF a line
 xh ref0 fb0 en uph upbh dnh dnbh vddh 0 pfd
 chu uph 0 {clh}
 chub upbh 0 {clh}
@@ -181,7 +182,7 @@ if pk_up > 0 & pk_dn > 0 & tr_ub > -0.5 & tr_db > -0.5
   let swing_min_pct = smin/vs*100
   echo "swing_min_pct = $&swing_min_pct"
 end
-* copy h, 45 fF a line: the same figures with suffix 30
+* copy h, 55 fF a line: the same figures with suffix 30
 let t_upr30 = -1
 let t_upf30 = -1
 let t_dnr30 = -1

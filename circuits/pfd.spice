@@ -2,7 +2,8 @@
 * pfd: tri-state phase-frequency detector (HEIPL)
 * ----------------------------------------------------------------
 * W, L in um (the kit's scale); ad/as = 0.29*w, pd/ps = 2*(w+0.29). 38 MOSFETs.
-* Figures: benches/pfd.sp, 32 fF a line (45 fF in its heavier copy), signoff sim ... pfd --corner C.
+* Figures: benches/pfd.sp (42 fF a line, 55 fF in its heavier copy) on the drawn PFD (layout/pfd.py),
+* signoff sim signoff/pfd.toml pfd --corner C.
 * Longer reasons: docs/design-notes.md, "PFD".
 
 .subckt pfd ref fb en up upb dn dnb vdd vss

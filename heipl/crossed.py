@@ -36,7 +36,7 @@ ROOT = kit.ROOT
 OUT = ROOT / "build" / "crossed"
 DOC = ROOT / "docs" / "crossed-corners.md"
 LEAF_FILES = ["bias.spice", "pfd.spice", "cp.spice", "cp_opamp.spice", "cp_buf.spice",
-              "lpf.spice", "v2i.spice", "vco.spice", "buf.spice"]
+              "lpf.spice", "vco.spice", "v2i.spice", "ring.spice", "buf.spice"]
 # the settings signoff's runs use (its .spiceinit), so that the figures compare with its own
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -63,7 +63,7 @@ FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 # figures worth a line in the table besides those that rows judge
 SHOWN = {
     "vco": ["f_v0_mhz", "f_vmin_mhz", "f_vmax_mhz", "f_vdd_mhz", "f_mid_mhz", "kvco_mhz_v", "duty_pct"],
-    "cp": ["mismatch_pct", "icp_ua", "iup_0v_ua", "iup_0v25_ua", "leak_na"],
+    "cp": ["mismatch_pct", "icp_ua", "iup_0v_ua", "iup_0v25_ua"],
     "opamp": ["pm_deg", "ugf_mhz"],
     "pfd": ["reset_ps", "skew_ps", "gain_p50_ps", "gain_m50_ps", "power_uw", "dis_max_mv"],
     "loop": ["pm_deg", "fc_mhz", "kvco_mhz_v", "vlock_v", "icp_ua", "v2i_pole_mhz"],

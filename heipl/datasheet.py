@@ -824,7 +824,7 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
             _, vl, kv = loopbench.measure_kvco(d / "kvco_fine.raw", vs, cdefs[c]["vdd"])
             ac = loopbench.read_ac(d / "ac.txt")
             f, z = ac["frequency"], ac["v(vctrl)"]
-            hn, hp = ac["v(vbn)"] / z, ac["v(vbp)"] / z
+            hn, hp = ac["v(xo.vbn)"] / z, ac["v(xo.vbp)"] / z
             pn, pp = loopbench.pole_3db(f, hn), loopbench.pole_3db(f, hp)
             h = hn / hn[0] if pn <= pp else hp / hp[0]
             iu, idn = loopbench.measure_icp(d / "icp.raw")
@@ -889,7 +889,7 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
 
     # ---- Section 7: areas and the top metal ----
     vco_cells = (run.spec / "vco" / f"{MAIN}_temp_27" / "cells.spice").read_text()
-    ring_area = device_area(vco_cells, ["v2i", "vco", "buf"])
+    ring_area = device_area(vco_cells, ["vco"])
     pump_area = device_area("\n".join((ROOT / "circuits" / f).read_text()
                                       for f in kit.CELL_FILES["cp"]), ["cp"])
 
@@ -1073,8 +1073,8 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     add("")
     add(f"At {lim(WINDOW_EDGE)} V and VDD − {lim(WINDOW_EDGE)} V the sweep differs from the "
         f"signoff run's vco rows by at most {num(v['vco_dev'], 2)} %: each copy here is settled "
-        "(its V2I enabled from the start); the vco bench reads its copies from 40 ns after "
-        "enable.")
+        "(its V2I enabled from the start); the vco bench reads its copies from their third "
+        "rising edge, each started from its operating point.")
     add("")
 
     add("### 6.2 Lock transient")

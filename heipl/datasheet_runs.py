@@ -1,9 +1,10 @@
 """make datasheet's own ngspice runs: the curves that no signoff bench records.
 
-  vco     v2i + vco + buf into 200 fF (the loop bench's kvco copies, v2i enabled from the
-          start), one copy a control voltage from 0 to VDD in 0.1 V steps (and VDD itself), at
-          each corner's process, supply and resistor/capacitor corner and at -40, 27 and 125 C;
-          models from heipl.kit.header_for, the schematic cells of the signoff run's vco folder.
+  vco     the vco leaf into 200 fF (the vco bench's copies: enabled from the start, each ring
+          started from its node held low at the operating point), one copy a control voltage
+          from 0 to VDD in 0.1 V steps (and VDD itself), at each corner's process, supply and
+          resistor/capacitor corner and at -40, 27 and 125 C; models from heipl.kit.header_for,
+          the schematic cells of the signoff run's vco folder.
           Frequency of each copy from the rising VDD/2 crossings of clk_out between 30 and 70 ns
           (heipl.loopbench), each settled (its two halves within 0.5 %).
   cp      the extracted pump of the signoff run (header lines and cells.spice of its
@@ -130,7 +131,7 @@ def run_all(jobs: list[Job], build: Path, rerun: bool) -> dict[str, Path]:
     return out
 
 
-# ---- VCO tuning: v2i + vco + buf copies from 0 to VDD ----
+# ---- VCO tuning: vco copies from 0 to VDD ----
 
 def vco_voltages(vdd: float) -> list[float]:
     vs = [round(k * VCO_STEP, 4) for k in range(int(np.floor(vdd / VCO_STEP + 1e-9)) + 1)]
@@ -140,22 +141,20 @@ def vco_voltages(vdd: float) -> list[float]:
 
 
 def deck_vco(vdd: float, vs: list[float]) -> str:
-    """The loop bench's kvco copies (v2i + vco + buf into 200 fF, an ideal 10 uA sink on
-    ib_v2i), except that each v2i is enabled from the start: its bias is the operating point's,
-    settled, when the rings start at 1 ns. (With v2i enabled at 1 ns too, as in the loop bench
-    and the vco bench, a copy near the v2i's turn-on was still speeding up after 40 ns: 110 MHz
-    over 40-70 ns against 118.8 MHz settled at 0.5 V, tt, 27 C.)"""
-    lines = ["* HEIPL datasheet: VCO tuning (v2i + vco + buf copies into 200 fF)",
+    """The vco bench's copies (the vco leaf into 200 fF, an ideal 10 uA sink on ib_v2i): each
+    enabled from the start, so that its V2I's bias is the operating point's, settled, and its
+    ring started from its node held low there (.ic). (With en rising at 1 ns, as in the loop
+    bench, a copy near the V2I's turn-on was still speeding up after 40 ns: 110 MHz over
+    40-70 ns against 118.8 MHz settled at 0.5 V, tt, 27 C.)"""
+    lines = ["* HEIPL datasheet: VCO tuning (vco copies into 200 fF)",
              ".include header.spice", ".include cells.spice",
-             f"vsup vdd 0 {vdd}",
-             f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})"]
+             f"vsup vdd 0 {vdd}"]
     for k, v in enumerate(vs):
         lines += [f"vc{k} c{k} 0 {v}",
-                  f"xv{k} c{k} ib{k} vdd vbp{k} vbn{k} vdd 0 v2i",
-                  f"xo{k} vbp{k} vbn{k} en r{k} vdd 0 vco",
-                  f"xb{k} r{k} k{k} vdd 0 buf",
+                  f"xo{k} c{k} ib{k} vdd k{k} vdd 0 vco",
                   f"ib{k} ib{k} 0 10u",
-                  f"cl{k} k{k} 0 200f"]
+                  f"cl{k} k{k} 0 200f",
+                  f".ic v(xo{k}.ring)=0"]
     vecs = " ".join(f"v(k{k})" for k in range(len(vs)))
     lines += [".control", "set num_threads=1", "set filetype=binary", f"save {vecs}",
               f"tran 10p {loopbench.T_MEAS[1] + 1e-9:.4e} 0 20p", f"write tune.raw {vecs}",

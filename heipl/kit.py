@@ -64,7 +64,8 @@ def header_for(name: str, proc: str, temp: float, vdd: float, res: str = "nom",
 
 
 # the files of a leaf cell whose schematic is more than one file (signoff/heipl.toml's `schematic`)
-CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice", "cp_buf.spice"]}
+CELL_FILES = {"cp": ["cp.spice", "cp_opamp.spice", "cp_buf.spice"],
+              "vco": ["vco.spice", "v2i.spice", "ring.spice", "buf.spice"]}
 
 
 def cells_netlist(cells: list[str], workdir: Path) -> Path:

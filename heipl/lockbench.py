@@ -48,12 +48,13 @@ from heipl import kit, lockdetect, model, modelparams, spiceraw
 
 ROOT = kit.ROOT
 T_EN = 30e-9
-T_STOP = 4.0e-6
+T_STOP = 3.0e-6                  # the record: the worst lock (2.09 us, ss, CI run of 17faa5b) plus its
+                                 # 16 cycles fits with 0.59 us to spare; a later lock reads as none (fails)
 T_PROGRESS = 0.25e-6             # the run pauses this often to report the simulated time
 LOCK_LIMIT_US = 3.0              # the specification's lock time
 F_OUT = 300e6
 CODE = 4                         # pump code 4 = 40 uA
-CELLS = ["bias", "pfd", "cp", "lpf", "v2i", "vco", "buf"]
+CELLS = ["bias", "pfd", "cp", "lpf", "vco"]
 # vectors every run writes: the detector's edges, the supply current, and the pump's matching loop
 SAVED = ["v(ref)", "v(xdut.fb)", "v(clk_out)", "i(vsup)", "v(xdut.vctrl)", "v(xdut.xcp.rep)"]
 
@@ -66,7 +67,7 @@ def divider_so() -> Path:
 
 
 def deck(header: str, netlist: str, vdd: float, n: int, f_ref: float, t_stop: float,
-         extra_save: str = "", max_step: float = 50e-12) -> str:
+         extra_save: str = "", max_step: float = 100e-12) -> str:
     t_ref = 1.0 / f_ref
     # first reference edge such that enable lands mid-period (review DR-4)
     td = (T_EN + t_ref / 2) % t_ref
@@ -158,7 +159,8 @@ def main() -> int:
     ap.add_argument("--tstop", type=float, default=T_STOP)
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--save", default="", help="more vectors to save, e.g. 'v(xdut.pgate)'")
-    ap.add_argument("--maxstep", type=float, default=50e-12, help="largest time step (s)")
+    ap.add_argument("--maxstep", type=float, default=100e-12,
+                    help="largest time step (s); 100 ps took 9 %% fewer points than 50 ps at tt, same figures")
     ap.add_argument("--model", action="store_true",
                     help="also run the real-number model with parameters simulated here")
     args = ap.parse_args()

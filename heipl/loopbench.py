@@ -6,19 +6,21 @@
 Four plain ngspice decks, written into the run folder and run there (after the first, the other
 three two at a time):
 
-  kvco.sp  v2i + vco + buf into 200 fF, one copy a control voltage (vdd/2 - 0.4 ... vdd/2 + 0.4
-           in 0.1 V steps, clipped to 0.3 ... vdd - 0.3), one transient; the frequency of each
-           copy from the rising vdd/2 crossings of clk_out between 30 and 70 ns. V_lock is where
-           a quadratic through the four points around 300 MHz crosses it (the coarse point).
+  kvco.sp  the vco leaf (v2i, ring, buf) into 200 fF, one copy a control voltage (vdd/2 - 0.4
+           ... vdd/2 + 0.4 in 0.1 V steps, clipped to 0.3 ... vdd - 0.3), one transient; the
+           frequency of each copy from the rising vdd/2 crossings of clk_out between 30 and 70 ns.
+           V_lock is where a quadratic through the four points around 300 MHz crosses it (the
+           coarse point).
   kvco_fine.sp  the same at the coarse V_lock -30, -10, +10, +30 mV: V_lock and Kvco (its slope)
            from a quadratic through these four; each copy near lock must have settled (its
            frequency over 30-50 ns and 50-70 ns within 0.5 %).
   ac.sp    an AC run at vctrl held at the coarse V_lock (a 1 GH inductor from a source: open
            above a few Hz), with `lpf` (en high), the idle biased `cp` (en high, code 4,
-           up = dn = 0, opa_out joined to pgate, an ideal 10 uA sink on ib_cp) and `v2i` (en high, a vco as its load, an ideal
-           10 uA sink on ib_v2i) connected, and 1 A of AC current injected into vctrl:
+           up = dn = 0, opa_out joined to pgate, an ideal 10 uA sink on ib_cp) and `vco` (en high,
+           an ideal 10 uA sink on ib_v2i, clk_out into 200 fF) connected, and 1 A of AC current
+           injected into vctrl:
            Z(s) = v(vctrl), the filter with every input and drain on the node (review RR-3);
-           H_v2i(s) = v(vbn)/v(vctrl) or v(vbp)/v(vctrl), whichever has the lower -3 dB point,
+           H_v2i(s) = v(xo.vbn)/v(vctrl) or v(xo.vbp)/v(vctrl), whichever has the lower -3 dB point,
            normalised to its 1 kHz value: the measured transfer, not a fitted pole.
   icp.sp   two pumps at code 4, output held at the coarse V_lock through an ammeter, up only
            and down only (static switch levels), a 3 us transient from the operating point; Icp = the mean of
@@ -48,7 +50,7 @@ ROOT = kit.ROOT
 F_LOCK = 300e6          # output frequency at lock
 N_DIV = 6               # divide ratio of the main case
 T_REF = 20e-9           # 50 MHz reference
-CELLS = ["v2i", "vco", "buf", "cp", "lpf"]
+CELLS = ["vco", "cp", "lpf"]
 T_MEAS = (30e-9, 70e-9)  # window of the frequency count in kvco.sp
 
 
@@ -183,14 +185,12 @@ def control_voltages(vdd: float) -> list[float]:
 
 
 def deck_kvco(header: Path, netlist: Path, vdd: float, vs: list[float]) -> str:
-    lines = [_head("HEIPL loop bench: Kvco and V_lock (v2i + vco + buf copies)", header, netlist),
+    lines = [_head("HEIPL loop bench: Kvco and V_lock (vco copies)", header, netlist),
              f"vsup vdd 0 {vdd}",
              f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})"]
     for k, v in enumerate(vs):
         lines += [f"vc{k} c{k} 0 {v}",
-                  f"xv{k} c{k} ib{k} en vbp{k} vbn{k} vdd 0 v2i",
-                  f"xo{k} vbp{k} vbn{k} en r{k} vdd 0 vco",
-                  f"xb{k} r{k} k{k} vdd 0 buf",
+                  f"xo{k} c{k} ib{k} en k{k} vdd 0 vco",
                   f"ib{k} ib{k} 0 10u",
                   f"cl{k} k{k} 0 200f"]
     vecs = " ".join(f"v(k{k})" for k in range(len(vs)))
@@ -213,15 +213,15 @@ xlpf vctrl hi vdd 0 lpf
 * idle pump: up=0 upb=1 dn=0 dnb=1, code 4 (icp2 icp1 icp0 = 1 0 0), en=1, opa_out = pgate
 xcp lo hi lo hi lo lo hi hi ibc vctrl pg pg vdd 0 cp
 ibc ibc 0 10u
-xv vctrl ibv hi vbp vbn vdd 0 v2i
+xo vctrl ibv hi ck vdd 0 vco
 ibv ibv 0 10u
-xo vbp vbn hi ring vdd 0 vco
+cl ck 0 200f
 .control
 set num_threads=1
 ac dec 40 1e3 1e9
 set wr_vecnames
 set wr_singlescale
-wrdata ac.txt v(vctrl) v(vbn) v(vbp)
+wrdata ac.txt v(vctrl) v(xo.vbn) v(xo.vbp)
 quit
 .endc
 .end
@@ -362,8 +362,8 @@ def run(header: Path, netlist: Path, workdir: Path, vdd: float) -> dict[str, flo
     ac = read_ac(workdir / "ac.txt")
     f = ac["frequency"]
     z = ac["v(vctrl)"]
-    hn = ac["v(vbn)"] / z
-    hp = ac["v(vbp)"] / z
+    hn = ac["v(xo.vbn)"] / z
+    hp = ac["v(xo.vbp)"] / z
     pn, pp = pole_3db(f, hn), pole_3db(f, hp)
     h = hn / hn[0] if pn <= pp else hp / hp[0]
     iup, idn = measure_icp(workdir / "icp.raw")

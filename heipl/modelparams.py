@@ -19,8 +19,10 @@ each call simulate() in their own run folder.
                  charge per reference cycle (mean current over cycles 3-5 times 20 ns; not meas
                  integ, which reads short on these currents), the charge of the reset pulse
   i_leak         leak.sp: the idle pump (en high, up = dn = 0, code 4), the lpf (en high) and the
-                 V2I on vctrl held at v0: the current that leaves vctrl, at the corner's temperature
-                 or at the temperature asked for (the spur bench: 125 C)
+                 vco's input on vctrl held at v0: the current that leaves vctrl, at the corner's
+                 temperature or at the temperature asked for (the spur bench: 125 C); the vco's en
+                 is low, so that no ring runs through the 3 us: its only device on vctrl is the V2I's
+                 input gate, which carries no current in the kit's models (igcmod = igbmod = 0)
 """
 from __future__ import annotations
 
@@ -32,7 +34,7 @@ import numpy as np
 from heipl import loopbench, spiceraw
 from heipl.loopbench import LoopError
 
-CELLS = ["pfd", "cp", "lpf", "v2i", "vco", "buf"]
+CELLS = ["pfd", "cp", "lpf", "vco"]
 F_LOCK = loopbench.F_LOCK
 T_REF = 20e-9            # the block runs' reference period (50 MHz)
 FIT_TOL = 0.05           # the R1-C1-C2 fit against the AC run's Z(s), 1 kHz ... 50 MHz
@@ -52,6 +54,11 @@ vfb fb 0 pulse(0 {vdd} 10n 30p 30p 9.97n 20n)
 xf ref fb en up upb dn dnb vdd 0 pfd
 * code 4 (icp2 icp1 icp0 = 1 0 0), pump en high, opa_out joined to pgate
 xc up upb dn dnb lo lo hi hi ibc vc pg pg vdd 0 cp
+* the top-level wire estimate of circuits/heipl.spice on each line
+cwu up 0 10f
+cwub upb 0 10f
+cwd dn 0 10f
+cwdb dnb 0 10f
 ibc ibc 0 10u
 vh vc 0 {vlock:.6f}
 .tran 5p 106n 0 10p
@@ -81,7 +88,7 @@ quit
 
 
 def deck_leak(header: Path, netlist: Path, vdd: float, vlock: float, temp: float | None) -> str:
-    """Idle pump, lpf and V2I on vctrl held at vlock through an ammeter: the node's leakage."""
+    """Idle pump, lpf and vco input on vctrl held at vlock through an ammeter: the node's leakage."""
     t_line = f".temp {temp:g}\n" if temp is not None else ""
     return loopbench._head("HEIPL model parameters: leakage of vctrl, idle", header, netlist) + \
         t_line + f"""\
@@ -92,7 +99,8 @@ vlo lo 0 0
 xc lo hi lo hi lo lo hi hi ibc vc pg pg vdd 0 cp
 ibc ibc 0 10u
 xlpf vc hi vdd 0 lpf
-xv vc ibv hi vbp vbn vdd 0 v2i
+* the vco stopped (en low): its input gate alone is on vctrl
+xv vc ibv lo ck vdd 0 vco
 ibv ibv 0 10u
 vh vc 0 {vlock:.6f}
 .control
@@ -208,7 +216,7 @@ def simulate(header: Path, netlist: Path, workdir: Path, vdd: float,
         raise LoopError(f"kvco: fine V_lock {v0:.4f} V is far from the coarse {vl0:.4f} V")
     ac = loopbench.read_ac(workdir / "ac.txt")
     f, z = ac["frequency"], ac["v(vctrl)"]
-    pole = min(loopbench.pole_3db(f, ac["v(vbn)"] / z), loopbench.pole_3db(f, ac["v(vbp)"] / z))
+    pole = min(loopbench.pole_3db(f, ac["v(xo.vbn)"] / z), loopbench.pole_3db(f, ac["v(xo.vbp)"] / z))
     r1, c1, c2 = filter_rc(f, z)
     iup, idn = loopbench.measure_icp(workdir / "icp.raw")
     pq = _printed(workdir / "pfdq.log", ["q_cycle", "w_up", "w_dn"])

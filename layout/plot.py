@@ -1,15 +1,11 @@
-"""A small PNG of the drawn charge pump `cp`, rendered from its GDS by KLayout in batch (headless).
+# ------------------------------------------------------------------------------------------------
+# plot: a drawn leaf's picture, rendered from its GDS by KLayout in batch, ports named beside it
+# ------------------------------------------------------------------------------------------------
+"""Usage: python3 layout/plot.py build/layout/NAME.gds docs/NAME-layout.png (make layout-plot).
 
-    $PYTHON_EXE layout/plot.py build/layout/cp.gds docs/cp-layout.png
-
-Draws the top cell `cp` to fit, about 800 px on its long side, on a dark background: n-well and li1 faint,
-diffusion, tap, poly, metal 1 to 3, the MIM top plate (capm), metal 4 hatched, the poly-resistor marker and
-the port labels on metal 3. Contacts, vias, implants and other markers are hidden. Colours and stipples come
-from the kit's layer properties ($PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp) when that file
-loads; otherwise from the table below, which repeats the kit's colours with KLayout's built-in stipples.
-
-Needs only the `klayout` Python module (klayout.db, klayout.lay); no X display and no settings in HOME.
-Exits non-zero with a one-line message if the GDS is missing or has no cell `cp`, or no PNG was written.
+KLayout draws the GDS's top cell (no X display, no settings in HOME), 1200 px on its long side, in the
+kit's colours where its layer file loads; Pillow then writes each port's name in a column beside the
+drawing, in the order of the ports' heights and never on top of another, with a line to the port.
 """
 from __future__ import annotations
 
@@ -19,11 +15,13 @@ import time
 
 import klayout.db as db
 import klayout.lay as lay
+from PIL import Image, ImageDraw, ImageFont
 
-TOP = "cp"
-LONG_SIDE = 800      # px, the image's long side
-MARGIN = 8.0         # um around the cell, so that labels at the edge are not cut
-RULER_ROOM = 16.0    # um more below the cell, where KLayout draws its scale bar
+LONG_SIDE = 1200     # px, the drawing's long side
+FONT_PX = 18         # the port names' height
+COLUMN = 170         # px, the column of port names on each side
+MARGIN = 0.03        # of the cell's long side, around the cell
+RULER_ROOM = 0.06    # of the long side, more below the cell, where KLayout draws its scale bar
 
 # Built-in KLayout stipples (index into the standard dither patterns).
 HOLLOW, DOTTED, COARSE_DOTS, LEFT_HATCH, LIGHT_LEFT_HATCH, RIGHT_HATCH = 1, 2, 3, 4, 5, 8
@@ -44,7 +42,6 @@ LAYERS = [
     (70, 20, "met3", 0x00ffff, DOTTED, None),
     (89, 44, "capm", 0xc3ccd9, DOTTED, None),
     (71, 20, "met4", 0x5e00e6, SPARSE_RIGHT_HATCH, (SPARSE_RIGHT_HATCH, 40)),  # sparse hatch: see-through
-    (70, 5, "met3.label", 0xffffff, HOLLOW, None),                # the port labels (text only)
 ]
 
 CONFIG = {
@@ -54,11 +51,7 @@ CONFIG = {
     "grid-style1": "invisible",
     "grid-style2": "invisible",
     "grid-show-ruler": "true",
-    "text-visible": "true",
-    "text-color": "#ffffff",           # labels in white, whatever their layer's colour
-    "text-lazy-rendering": "false",    # draw every label, however small the view
-    "apply-text-trans": "false",       # labels at the font's size, not the text's own size
-    "default-font-size": "2",          # KLayout's fixed font, larger than the default (0)
+    "text-visible": "false",           # the port names are written beside the drawing instead
     "bitmap-oversampling": "1",
     "drawing-workers": "1",
 }
@@ -116,6 +109,68 @@ def add_own_layers(view: lay.LayoutView, skip: set[tuple[int, int]]) -> None:
         view.insert_layer(view.end_layers(), node)
 
 
+def ports(layout: db.Layout, top: db.Cell) -> list[tuple[str, float, float]]:
+    """(name, x, y) of each port label in the top cell (text layers of datatype 5), one per name."""
+    seen: dict[str, tuple[float, float]] = {}
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        if info.datatype != 5:
+            continue
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            shape = it.shape()
+            if shape.is_text():
+                p = it.trans() * shape.text.trans.disp
+                seen.setdefault(shape.text.string, (p.x * layout.dbu, p.y * layout.dbu))
+            it.next()
+    return [(name, x, y) for name, (x, y) in seen.items()]
+
+
+def font(px: int):
+    for path in ("/usr/share/fonts/truetype/dejavu/DejaVuSansMono.ttf",
+                 "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf"):
+        if os.path.isfile(path):
+            return ImageFont.truetype(path, px)
+    return ImageFont.load_default(size=px)
+
+
+def spread(wanted: list[float], pitch: float, lo: float, hi: float) -> list[float]:
+    """Positions as near the wanted ones as a fixed pitch allows, in order, inside [lo, hi]."""
+    out: list[float] = []
+    for w in wanted:
+        out.append(max(w, out[-1] + pitch) if out else max(w, lo))
+    over = out[-1] - hi if out else 0.0
+    if over > 0:                      # push back down from the end, keeping the pitch
+        out[-1] -= over
+        for i in range(len(out) - 2, -1, -1):
+            out[i] = min(out[i], out[i + 1] - pitch)
+    return out
+
+
+def annotate(png: str, names: list[tuple[str, float, float]], to_px) -> None:
+    """Widen the picture by a column on each side and write each port's name there, with a line."""
+    img = Image.open(png).convert("RGB")
+    w, h = img.size
+    canvas = Image.new("RGB", (w + 2 * COLUMN, h), (0, 0, 0))
+    canvas.paste(img, (COLUMN, 0))
+    draw = ImageDraw.Draw(canvas)
+    f = font(FONT_PX)
+    pitch = FONT_PX + 4
+    for side in ("left", "right"):
+        mine = [(n, *to_px(x, y)) for (n, x, y) in names
+                if (to_px(x, y)[0] < w / 2) == (side == "left")]
+        mine.sort(key=lambda t: t[2])
+        ys = spread([py for (_, _, py) in mine], pitch, pitch / 2, h - pitch / 2)
+        for (name, px, py), ty in zip(mine, ys):
+            tw = draw.textlength(name, font=f)
+            tx = COLUMN - 12 - tw if side == "left" else COLUMN + w + 12
+            ex = COLUMN - 8 if side == "left" else COLUMN + w + 8
+            draw.line([(ex, ty), (COLUMN + px, py)], fill=(255, 255, 255), width=1)
+            draw.ellipse([COLUMN + px - 3, py - 3, COLUMN + px + 3, py + 3], fill=(255, 255, 255))
+            draw.text((tx, ty - FONT_PX / 2 - 2), name, font=f, fill=(255, 255, 255))
+    canvas.save(png)
+
+
 def main(argv: list[str]) -> None:
     if len(argv) != 3:
         fail("usage: plot.py IN.gds OUT.png")
@@ -132,9 +187,11 @@ def main(argv: list[str]) -> None:
     except RuntimeError as err:
         fail(f"cannot read {gds}: {str(err).splitlines()[0]}")
     layout = view.cellview(cv_index).layout()
-    if not layout.has_cell(TOP):
-        fail(f"{gds} has no cell '{TOP}'")
-    view.cellview(cv_index).set_cell_name(TOP)
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        fail(f"{gds} has {len(tops)} top cells, not one")
+    top = layout.cell(tops[0])
+    view.cellview(cv_index).set_cell_name(top.name)
 
     view.clear_layers()
     lyp = kit_lyp()
@@ -143,11 +200,16 @@ def main(argv: list[str]) -> None:
     view.max_hier()
 
     # the cell's box with a margin, and an image of the same aspect ratio
-    cell_box = layout.cell(TOP).dbbox()
-    box = db.DBox(cell_box.left - MARGIN, cell_box.bottom - MARGIN - RULER_ROOM,
-                  cell_box.right + MARGIN, cell_box.top + MARGIN)
+    cell_box = top.dbbox()
+    long = max(cell_box.width(), cell_box.height())
+    margin, ruler = MARGIN * long, RULER_ROOM * long
+    box = db.DBox(cell_box.left - margin, cell_box.bottom - margin - ruler,
+                  cell_box.right + margin, cell_box.top + margin)
     scale = LONG_SIDE / max(box.width(), box.height())
     width, height = round(box.width() * scale), round(box.height() * scale)
+
+    def to_px(x: float, y: float) -> tuple[float, float]:
+        return (x - box.left) * scale, (box.top - y) * scale
 
     # render to a temporary file and move it into place, so a failed run leaves no stale or half PNG
     out_dir = os.path.dirname(os.path.abspath(png))
@@ -159,13 +221,14 @@ def main(argv: list[str]) -> None:
         view.save_image_with_options(tmp, width, height, 1, 1, 0, box, False)
         if not os.path.isfile(tmp) or os.path.getsize(tmp) == 0:
             fail(f"no PNG was written to {png}")
+        annotate(tmp, ports(layout, top), to_px)
         os.replace(tmp, png)
     except (RuntimeError, OSError) as err:
         fail(f"no PNG was written to {png}: {str(err).splitlines()[0]}")
 
     source = "kit colours" if styled else "own colours"
-    print(f"plot.py: wrote {png} ({width} x {height} px, {os.path.getsize(png) // 1024} kB, {source}, "
-          f"{time.monotonic() - t0:.1f} s)")
+    print(f"plot.py: wrote {png} ({width + 2 * COLUMN} x {height} px, {os.path.getsize(png) // 1024} kB, "
+          f"{source}, {time.monotonic() - t0:.1f} s)")
 
 
 if __name__ == "__main__":

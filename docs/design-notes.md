@@ -9,7 +9,7 @@ Figures name the run that made them.
   146 / 225 / 111 ps at tt / ss / ff, a 2x spread that cannot fit the 120–200 ps window. Fix: the
   AND is a series NMOS pair with L = 0.35 inside each flip-flop (mobility-limited rather than
   velocity-saturated), which cut the spread to 1.36x: 150 / 180 / 132 ps (benches/pfd.sp, plain
-  ngspice at each corner, helper run).
+  ngspice at each corner).
 - **up lost by itself at ff, 1.98 V, 125 °C.** The falling clock edge coupled the floating armed
   node down about 0.15 V, and the wide, low-threshold pull-up PMOS then leaked the output node
   up; up collapsed on the next ref edge with fb stopped. Fix: a weak PMOS keeper (0.42/2) gated
@@ -101,7 +101,7 @@ runs had been made with the 38-device circuit, so the 38-device circuit stays in
   2.2-2.3 fC; xo_n 1.0-2.2 2.3-2.6; xob_n/xob_p 2.1-2.7; XCLUB 0 / 2 / 3.5 / 5 um: 3.2 / 2.3 / 1.9 /
   3.1 fC; XCLDN, XCLDB 1.5 or 3.2: 2.4 fC), so the padding caps were left as they are. Open: the
   cancellation belongs in the pump's up switch (a half-size dummy or equal charge on both sides),
-  which is not this helper's file. A weaker TG in the PFD (0.42/0.84) brought ff to +1.36 fC and tt
+  not in the PFD's file. A weaker TG in the PFD (0.42/0.84) brought ff to +1.36 fC and tt
   to +0.75 but ss to -3.3 fC (upb 64 ps late at ss; probe runs): not kept.
 
 ## Divider in the transistor run
@@ -136,7 +136,7 @@ runs had been made with the 38-device circuit, so the 38-device circuit stays in
 - **The ring's MHz per µA differed by corner** (357 against 446 MHz at 80 µA, ss against ff): with
   standard PMOS the stage is PMOS-limited at 1.62 V; making only the starving PMOS lvt made the
   spread worse. Fix: starving and switch PMOS both lvt: 324 against 324 MHz at 80 µA, so one
-  fixed clamp serves ss and ff (`vco` bench, helper runs at the three corners).
+  fixed clamp serves ss and ff (`vco` bench at the three corners).
 - **lvt PMOS at L = 0.35 is no copy mirror:** its output resistance is so low that a 20 µA copy
   gave 16–37 µA over 1 V of drain. Fix: lvt mirrors at L = 1, and vbp is made from vbn by an
   nfet copy. Tried and rejected: L = 2 tails (ss, −40 °C lost headroom: f(VDD) fell to 283 MHz);
@@ -162,7 +162,7 @@ runs had been made with the 38-device circuit, so the 38-device circuit stays in
   current of one pump instance with the down current of another, and pfet_01v8_lvt's matching
   (10.9 mV·µm) gave about 1.7 % a unit at 27 µm². Fix: one instance with both switches on
   gives Iup − Idn of one pump; fixed sources W = 24, L = 8, down sources L = 8, a larger trim
-  device and a two-unit replica: worst sample 1.12 % (30-sample run at tt, helper run).
+  device and a two-unit replica: worst sample 1.12 % (30-sample run at tt).
 - **The loop locked in frequency with a 700 ps static phase error** (first whole-circuit run at
   tt, `python3 -m heipl.lockbench --corner tt_1v80_27`; the error was still 683 ps at 4 µs). The
   idle up sources were steered into a 0.7 V diode and the idle down sources took from vdd (their
@@ -205,7 +205,7 @@ runs had been made with the 38-device circuit, so the 38-device circuit stays in
   11 / 45 good cycles in all at tt / ss / ff. Not yet explained; the next runs should save the
   pump's output current and pgate through a whole wander period. The lock row stays open.
 
-### Per-bit rebuild (helper "pump", after the review of the first landing)
+### Per-bit rebuild (after the review of the first landing)
 
 - **The rebuild.** Groups of 1, 2, 4 and 1 units, each one device per function (fingers, not
   copies): up = enable pfet, fixed pfet_01v8_lvt source on vbp, trim on pgate, lvt cascode,
@@ -280,10 +280,10 @@ runs had been made with the 38-device circuit, so the 38-device circuit stays in
   range (0.7-1.1 V) <= 2.5 / 7.4 / 6.6 mV (window: 7.8 / 8.3 / 11.9 mV, at 0.5 V); pfd_cp gain
   41.4 / 42.8 / 41.5 uA, offset 16 / -16 / 56 ps.
 
-### Matching loop settling (helper "match", row match_settling)
+### Matching loop settling (row match_settling)
 
 Stand-in for the lock run: the pump alone (code 4, up = dn = 0, 10 uA on ib_cp, en at 30 ns) with its
-output driven by the lock runs' vctrl(t) (build/lead/vctrl_C.pwl), lag = heipl.lockdetect.match_time on
+output driven by the lock runs' vctrl(t) (a PWL file per corner made from the lock runs' vctrl), lag = heipl.lockdetect.match_time on
 50 MHz edges minus the lock run's acquisition (`signoff sim build/scratch/match.toml match_stand --corner
 C`, deck build/sim-match/match_stand.sp from gen_match.py). With the pump of 8e317f4 it gave lag 1.34 us
 at tt (lock run 1.74) and no match at ff, floors +6.6 / +12.3 mV at tt / ff (lock run +6.7 / +12.5).
@@ -335,7 +335,7 @@ at tt (lock run 1.74) and no match at ff, floors +6.6 / +12.3 mV at tt / ff (loc
   cascoded sources make the phase almost blind to it (dmp − vctrl 1–7 mV), which is why the loop
   locks; the row `match_settling` stays open until the loop is mended.
 - **Referred to dmp, C_rep kicked rep while the follower lost dmp** (lock runs after the matching-
-  loop changes, `python3 -m heipl.lockbench --corner C --n 6`, this session): lock 1.69 / 1.89 /
+  loop changes, `python3 -m heipl.lockbench --corner C --n 6` on the circuits of ff055e9): lock 1.69 / 1.89 /
   1.43 µs, but match_lag_us 0.38 / 0.62 / 0.36 µs at tt / ss / ff. During acquisition the long up
   pulses leave the down sources' 40 µA on dmp and the follower (21 µA tail, which bounds what its
   mirror can source) let dmp fall 0.5–0.75 V below vctrl; its recovery at 1.2–1.4 µs pushed rep
@@ -349,7 +349,7 @@ at tt (lock run 1.74) and no match at ff, floors +6.6 / +12.3 mV at tt / ff (loc
   matched value while dmp is low early in acquisition (ff: 1.01 V against 1.39 V) and returns
   through the integrating path (rep − vctrl 61 mV at 0.92 µs, 9 mV at 1.48 µs at ff). The lag also
   moves with acquisition_us, which the first frequency overshoot sometimes satisfies early (0.57 µs
-  at ff in this run). Attempts recorded above: vref, C_rep and zero (helper runs and lock runs);
+  at ff in this run). Attempts recorded above: vref, C_rep and zero (stand-in runs and lock runs);
   the follower tail; and the tried-and-dropped variants of the matching-loop section. Next: limit
   pgate's excursion below its matched value (anti-windup) now that the cascoded sources need only
   6–44 mV of pgate over the window.
@@ -363,7 +363,7 @@ and above them, and a fixed wiring scheme (gate stubs up and source/drain stubs 
 channels, one metal-2 track a net and side in each channel, one metal-3 trunk a net joining its
 tracks and capacitor plates). The first complete drawing passed LVS at once (123 devices after
 parallel fingers are merged, 14 ports; 124 with the trim-gate feed resistor added later); DRC took the following rounds, each run with signoff on a
-scratch configuration (`signoff run ... --only drc,lvs,pex`, this session).
+scratch configuration (`signoff run ... --only drc,lvs,pex` on the drawings before 5361ee5).
 
 - **mcon spacing and metal-1 area** (ct.2, mcon.2, m1.6/met1.6, on a one-transistor test cell):
   contacts at 0.34 um pitch are too close for mcon (0.19 um spacing), and a bare gate pad is under
@@ -389,7 +389,7 @@ scratch configuration (`signoff run ... --only drc,lvs,pex`, this session).
 - **Two capacitor tabs on one x** (the script's own stop: a fixed trunk blocked): the bottom
   capacitors' tabs fell under the top ones. Fix: the bottom capacitors stand beside the resistors.
 - **Long trunks on the PFD lines**: with the three padding capacitors below the stack, their trunks
-  added 20-45 fF to upb, dn and dnb (extracted wiring, this session's first extraction: upb 45 fF
+  added 20-45 fF to upb, dn and dnb (extracted wiring, the first extraction before 5361ee5: upb 45 fF
   against 20 fF on up). Fix, in three steps: the padding capacitors beside the switch band (upb 30,
   dn 28, dnb 27, up 21 fF of wiring); then between the n and p switch rows, the switches of both
   rows meeting there (13.2-19.6 fF, of it coupling between neighbouring tracks: dn-en 4.6 fF,
@@ -399,7 +399,7 @@ scratch configuration (`signoff run ... --only drc,lvs,pex`, this session).
 ### What extraction moved (the drawn pump against its schematic)
 
 Each row that the pump bears was first run on the extracted netlist with `signoff sim
-signoff/heipl.toml BENCH --corner C` (this session); three of them moved, each traced to its
+signoff/heipl.toml BENCH --corner C` (on the drawings before 5361ee5); three of them moved, each traced to its
 mechanism before a change.
 
 - **PFD/pump gain and offset: the heavier lines cut the reset-only pulse.** First drawing
@@ -512,7 +512,7 @@ shape; the shape's share of one cycle's 50 MHz component at tt (pfdq current sav
 three Liberty corners (slow ss_100C_1v60, cold ss_n40C_1v60, fast ff_n40C_1v95: at 1.60 V the cold
 slow Liberty is the slower one, about 0.8 ns more on this block, so the flow must see both), then
 times each routed layout with its parasitics one Liberty at a time with the SDC's 5 % derate.
-Figures of each attempt (helper runs of `python3 -m heipl.dividerflow`, NUM_CORES=2, this issue):
+Figures of each attempt (runs of `python3 -m heipl.dividerflow`, NUM_CORES=2, before 17faa5b):
 
 - **The binary down-counter missed setup by 2.5 ns.** The first RTL (cnt, thr, a clamp, a
   compare and a subtract) put about ten gates between cnt[2] and fb; at ss_n40C_1v60 a flop's
@@ -541,3 +541,107 @@ Figures of each attempt (helper runs of `python3 -m heipl.dividerflow`, NUM_CORE
   skips drivers without loads); a plain input delay on rst_n made the flow add 1.7 ns of hold
   buffers to the reset net (a half-period bound with no removal check: the reset is released
   while the ring is stopped).
+
+## CI time with the leaves drawn (review B-7)
+
+Pinned to two cores, `.ci/run` on 65db6bb took 6183 s (the review's run), and every leaf drawn
+makes each lock run heavier. Where a lock run's time goes, measured on the first 0.5 µs of the tt
+lock deck (one ngspice run on one core each, four side by side, deck from `make lock` on the
+working tree after 65db6bb, `/usr/bin/time ngspice -b lock.sp`):
+
+| variant | time points | CPU | ms a point |
+|---|---|---|---|
+| extracted pump, 50 ps largest step (as before) | 13,803 | 160 s | 11.6 |
+| extracted pump, 100 ps | 9,794 | 116 s | 11.8 |
+| the same with `.options bypass=1` | 10,182 | 98 s | 9.6 |
+| the pump's schematic, 100 ps | 9,869 | 54 s | 5.4 |
+| extracted pump without its 1,170 net-to-net capacitors, 100 ps | 9,856 | 101 s | 10.2 |
+
+- **The step limit, not the edges, set most points early in the run:** 100 ps in place of 50 ps
+  took 29 % fewer points over the first 0.5 µs (9 % over a whole 4 µs run at tt, review B-7), with
+  vctrl at 0.5 µs within 0.4 mV and every clk_out edge within 30 ps. Kept: 100 ps.
+- **Bypass is not a lever:** it moved vctrl at 0.5 µs from 0.482 to 0.662 V and the fb edges by
+  14 ns. Not kept.
+- **Extraction doubles the pump's cost a point.** The extracted pump has 181 MOSFETs against the
+  schematic's 110 (each finger of a split or common-centroid device is its own instance), 38
+  resistor segments against 8 resistors, and 1,273 capacitors; the net-to-net capacitors account
+  for only 13 % of the cost; the rest comes with the extra instances (fingers and resistor
+  segments, not separated further). A drawn leaf costs its instances: the leaves are drawn with as
+  few fingers as their matching needs.
+- **The record:** 3.0 µs in place of 4.0 µs. The worst lock (2.09 µs at ss, CI run of 17faa5b)
+  with its 16 cycles ends at 2.41 µs; a lock after 2.68 µs reads as no lock, which fails the row
+  as a late lock would. lock_n5 (1.79 µs at tt) runs 2.8 µs.
+- **The short decks:** the `cp` staircase holds each of 20 window points (≤ 49 mV apart, review
+  DR-2) for 1.5 µs instead of 24 for 3 µs (the matching loop's zero has a 0.2 µs time constant),
+  and the up-only and both-on copies stay, the leakage copy goes (vctrl's leakage for the spur is
+  the model's own run): 25 s a run at ss against about 70 s. `pfd_cp` takes five offsets (−300,
+  −30, 0, +30, +300 ps) over two cycles: at tt on the drawn pump, gain 44.47 µA and offset
+  +2.4 ps against 44.86 µA and +4.3 ps from seven offsets over three cycles (CI run of 17faa5b), in
+  4.3 min instead of about 8. Five offsets of ±100 ps at most gave 49.1 µA: the charge against
+  offset is steeper near zero than over ±300 ps, so the span was kept.
+- **The small configurations** (cp, vco, pfd, bias, lpf) run beside heipl.toml (`make signoff`),
+  not after it.
+
+## The bias drawn (layout/bias.py, benches/bias.sp)
+
+- **W = 16, L = 8 met its row on one draw but not over mismatch.** bias_match read 1.21 / 1.38 /
+  1.05 % at tt / ss / ff (schematic, `signoff sim signoff/bias.toml bias --schematic --corner C`),
+  but 5 of 30 mismatch samples at tt went over 2 % (worst 2.57 %, sigma 0.39 %; `--samples 30`).
+  Cause: the diode sat at 0.73 V, far below the 1.2 V top of the drain range, so channel-length
+  modulation alone gave +1.2 %, and at that low overdrive the threshold mismatch moved the current
+  strongly. Fix: W = 12, L = 12 (about the same gate area): the diode moves to 0.81 V, mid-range;
+  0.73 / 0.86 / 0.68 % on the schematic, 0.740 / 0.880 / 0.694 % extracted (`signoff run
+  signoff/bias.toml`), worst of 30 samples 1.79 % at ss (schematic) and 1.43 % at tt (extracted).
+  W = 8 and 6 at L = 16 lost saturation at 0.5 V of drain at ff (1.60 and 3.20 %); W = 10, L = 12
+  did about as well; W = 16, L = 12 and W = 12, L = 10 were worse. Each output at 1.0 V of drain
+  gives 0.35 % less current than before (10.07 to 10.04 µA at tt), which the pump's code current
+  follows.
+- **Metal-1 minimum area at the tap rings' corner pins** (m1.6 in KLayout, met1.6 in Magic): the
+  ring's corner pads alone are 0.067 µm², under 0.083; the pump's script always extends them with a
+  stub, a leaf that leaves them unwired fails. Fix: metal 1 up each ring strip from the corner pad.
+- The drawing: each device as two W = 6, L = 12 fingers, in three rows of two, common-centroid
+  (XMCP XMV2I / XMD XMD / XMV2I XMCP), a short dummy at each row's end; 32.1 × 26.3 µm
+  (843 µm²), 42 fF of wiring. en and vdd are ports the bias does not use (it runs while en is low,
+  so that the pump's and the V2I's bias lines are settled when en rises); they are labelled stubs.
+
+## The filter's discharge (benches/lpf.sp)
+
+The filter is drawn with its redesign (architecture, step 6); its row `lpf_discharge` stands on the
+schematic until then. With vctrl and C1's node at VDD − 0.5 V when en falls, both are below 10 mV
+after 0.883 / 0.880 / 0.923 µs at tt / ss / ff (`signoff run signoff/lpf.toml`), C1's node last,
+about 0.1 µs after vctrl: 1.1 µs inside the 2 µs row with the W = 1, L = 2 switches unchanged.
+
+## The PFD drawn (layout/pfd.py)
+
+- **Drawing doubled the reset loop's steps: 595 ps at ss.** The first drawing used the pump's
+  channel scheme (rows in full rings, one track a net across the cell, trunks at minimum pitch;
+  35.4 × 30.0 µm, 165 fF of wiring). It put 10.8 / 14.2 / 11.8–12.9 fF on x / y / ru, rd, about
+  half of it coupling, against 9–15 fF of device capacitance. Saved nodes of one copy at ss: the
+  AND step r → x went from 79 to 189 ps, the y rise from 95 to 187 ps. Fix, in three steps: tracks
+  packed (551 ps); pfet over nfet columns with gate jumpers and tap strips only on the outer sides
+  (518 ps); gaps at the rule values (507 ps; 37.8 × 15.0 µm, 568 µm², 112 fF). Narrower fingers
+  (1.2 and 1.6 µm) gave no less wiring on the loop nodes and failed DRC; not kept. What remains is
+  about 8–10 fF of wiring on x, y and r. The two halves are mirror images (up / dn wiring 5.07 /
+  5.07 fF, upb / dnb 4.58 / 4.67, ru / rd 9.58 / 9.39 fF).
+- **The reset pulse on the drawn PFD** with 42 fF a line (the drawn pump's 32 fF and the 10 fF
+  top-level wire estimate): 348.6 / 507.3 / 291.9 ps at tt / ss / ff against 204.7 / 290.8 /
+  175.3 ps on the schematic (`signoff sim signoff/pfd.toml pfd [--schematic] --corner C`); skew
+  under 0.1 ps, swing 100.6–102.4 %, power 62 / 50 / 87 µW.
+- **The step gain falls to 36–41 ps a 50 ps step on the drawn PFD (52 on the schematic):** at a
+  zero step both AND inputs rise slowly together, so the series pair conducts later than when one
+  input is already high, and part of any lead is absorbed.
+- **Attempt A: the outputs taken from g = NAND(x, r)** (50 MOSFETs; schematic with estimated
+  wiring). With the AND at L = 0.22, g never fell (the window between r rising and x falling is too
+  short); at L = 0.5 the pulse is flat over the corners (291 / 252 / 298 ps) but x's slow ramp
+  softens g and up peaks at 73 % at ss; two inverters sharpening x bring back the pfets' spread
+  (318 / 465 / 258 ps). Not kept.
+- **Attempt B: low-Vt loop pfets** (xi_p and xm3 pfet_01v8_lvt, L = 0.35, an r-gated keeper on y;
+  42 MOSFETs, on the schematic with 8 fF on x, y, r, yt and rb, which reproduces the drawn figures
+  within 4 %): reset 175 / 191 / 179 ps with 97.5 % swing at ss, but 162–178 µW, x armed too slowly
+  after enable, complements 30–59 ps apart, and `pfd_cp` at ss gave 62.8 µA. Not kept.
+- **The two rows pull apart.** The pump's switch nodes fill the first ~200 ps of a pulse, so the
+  charge is not linear in the pulse width there; at ss the PFD/pump gain follows the pulse: about
+  190 ps → 62.8 µA, 291 ps → 49.2 µA, 507 ps → 42.5 µA. With this pump, pfd_reset (120–200 ps)
+  and pfd_cp_gain (36–44 µA) cannot both hold. The drawn PFD's long pulse brings pfd_cp_gain into
+  its row (42.61 / 42.49 / 42.56 µA, offset +0.3 / −28.0 / +28.2 ps; `signoff sim` of pfd_cp on a
+  copy of heipl.toml with the PFD's layout) and leaves pfd_reset open.

@@ -18,9 +18,9 @@ unless another command is named.
 | DR-5 | the divider is timed only to 330 MHz while the ring runs faster | `vco` prints f_vdd_mhz, held to 500 MHz by the project's row `vco_ceiling`; `divider_flow` at 500 MHz | run and passing: vco_ceiling ≤ 500 MHz at every corner and temperature; `divider_flow` times the routed divider at 330 and 500 MHz over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate: setup_slack_fmax_ns +0.172 ns (500 MHz, ss_n40C_1v60), setup_slack_330_ns +1.128 ns, and setup_slack_ns, the worse of the two, holds the row divider_setup; the first RTL (a binary counter) missed by 3.58 ns and was rebuilt as a one-hot token (design notes, "Divider through the stock flow") |
 | DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
 | DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 1.88 / 2.24 / 1.46 MHz at tt / ss / ff (extracted pump) |
-| DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.83 / 2.09 / 1.53 µs at tt / ss / ff (pump extracted); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in this issue's and the last issue's runs) |
+| DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.83 / 2.09 / 1.53 µs at tt / ss / ff (pump extracted); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in the CI runs of 17faa5b and 5361ee5) |
 | DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run: met at ff, 205 / 296 ps at tt / ss with the drawn pump's 32 fF line load and the PFD's drivers widened for it (open list, three attempts in the design notes); `spur` run and passing: −95.9 / −93.4 / −91.7 dBc at tt / ss / ff on the model, with the extracted pump's net charge per cycle at zero phase error (−0.55 / +0.71 / −1.00 fC) and its leakage at 125 °C (0.11–0.12 nA). The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
-| DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` of this issue, against 54–59° without it) |
+| DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` before 17faa5b, against 54–59° without it) |
 | DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | run: `lock` power_mw 1.284 mW at tt (the analog blocks and the bench's bias only, pump extracted); `divider_flow` power_mw 0.298 mW at 300 MHz (typical Liberty, activity at N = 6 stated in flow/divider/timing.tcl); the datasheet gives both, each with its run |
 
 ## Second review of the plan

@@ -771,9 +771,7 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
     f_ref = LOCK_F_REF
     vdd_main = cdefs[MAIN]["vdd"]
     tt = raw["time"]
-    edges = {k: lockdetect.rising_crossings(tt, raw[v], vdd_main / 2)
-             for k, v in (("ref", "v(ref)"), ("fb", "v(xdut.fb)"), ("clk", "v(clk_out)"))}
-    edges["ref"] = edges["ref"][edges["ref"] > lockbench.T_EN]
+    edges = lockbench.edges(raw, vdd_main, f_ref)
     res = lockdetect.detect(edges["ref"], edges["fb"], edges["clk"], n_main, f_ref, lockbench.T_EN)
     if not res.locked:
         raise DatasheetError(f"{lock_dir}/lock.raw: the lock detector finds no lock")

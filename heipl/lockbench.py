@@ -48,8 +48,8 @@ from heipl import kit, lockdetect, model, modelparams, spiceraw
 
 ROOT = kit.ROOT
 T_EN = 30e-9
-T_STOP = 3.0e-6                  # the record: the worst lock (2.09 us, ss, CI run of 17faa5b) plus its
-                                 # 16 cycles fits with 0.59 us to spare; a later lock reads as none (fails)
+T_STOP = 2.8e-6                  # the judged record: the worst lock (2.09 us, ss, CI run of bdc3acd) with
+                                 # its 16 cycles ends at 2.41 us; a later lock reads as none (fails)
 T_PROGRESS = 0.25e-6             # the run pauses this often to report the simulated time
 LOCK_LIMIT_US = 3.0              # the specification's lock time
 F_OUT = 300e6
@@ -123,24 +123,36 @@ quit
 """
 
 
+def edges(v: dict, vdd: float, f_ref: float) -> dict:
+    """Rising vdd/2 crossings of ref (after enable), fb and clk_out in a record that runs half a
+    reference period past the judged record: fb and clk_out are kept only up to its end, so that an
+    fb edge just before the end (fb settles slightly early where the net charge is positive) is
+    paired with its own reference edge, which falls just after it."""
+    t = v["time"]
+    t_stop = t[-1] - 0.5 / f_ref
+    e = {name: lockdetect.rising_crossings(t, v[key], vdd / 2)
+         for name, key in (("ref", "v(ref)"), ("fb", "v(xdut.fb)"), ("clk", "v(clk_out)"))}
+    e["ref"] = e["ref"][e["ref"] > T_EN]
+    e["fb"] = e["fb"][e["fb"] <= t_stop]
+    e["clk"] = e["clk"][e["clk"] <= t_stop]
+    return e
+
+
 def measure(raw: Path, vdd: float, n: int, f_ref: float) -> tuple[dict, lockdetect.LockResult]:
     v = spiceraw.read(raw)
     t = v["time"]
-    th = vdd / 2
-    edges = {name: lockdetect.rising_crossings(t, v[key], th)
-             for name, key in (("ref", "v(ref)"), ("fb", "v(xdut.fb)"), ("clk", "v(clk_out)"))}
-    edges["ref"] = edges["ref"][edges["ref"] > T_EN]
-    res = lockdetect.detect(edges["ref"], edges["fb"], edges["clk"], n, f_ref, T_EN)
+    e = edges(v, vdd, f_ref)
+    res = lockdetect.detect(e["ref"], e["fb"], e["clk"], n, f_ref, T_EN)
     figures = {}
-    # power over the last 16 reference cycles of the record
-    t1 = t[-1]
+    # power over the last 16 reference cycles of the judged record
+    t1 = t[-1] - 0.5 / f_ref
     t0 = t1 - lockdetect.WINDOW / f_ref
-    sel = t >= t0
+    sel = (t >= t0) & (t <= t1)
     isup = -v["i(vsup)"][sel]
     figures["power_mw"] = vdd * np.trapezoid(isup, t[sel]) / (t[sel][-1] - t[sel][0]) * 1e3
     if res.acquisition is not None:
         figures["acquisition_us"] = res.acquisition * 1e6
-    match = lockdetect.match_time(t, v["v(xdut.xcp.rep)"], v["v(xdut.vctrl)"], edges["ref"], T_EN)
+    match = lockdetect.match_time(t, v["v(xdut.xcp.rep)"], v["v(xdut.vctrl)"], e["ref"], T_EN)
     if match is not None:
         figures["match_us"] = match * 1e6
         if res.acquisition is not None:
@@ -192,8 +204,9 @@ def main() -> int:
         link.unlink()
     link.symlink_to(so)
     deckfile = workdir / "lock.sp"
-    deckfile.write_text(deck(str(header), str(netlist), vdd, args.n, f_ref, args.tstop, args.save,
-                               args.maxstep))
+    # half a reference period past the judged record (edges())
+    deckfile.write_text(deck(str(header), str(netlist), vdd, args.n, f_ref, args.tstop + 0.5 / f_ref,
+                             args.save, args.maxstep))
     raw = workdir / "lock.raw"
     if raw.exists():
         raw.unlink()

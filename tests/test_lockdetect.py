@@ -69,3 +69,40 @@ def test_crossings_interpolate():
 def test_no_fb_edges_is_no_lock():
     res = lockdetect.detect([20e-9, 40e-9], [], [], 6, 50e6, 30e-9)
     assert not res.locked and res.cycles == []
+
+
+def _pulses(t, edges, width=5e-9, ramp=40e-12, vdd=1.8):
+    """Rising edges at the given times, each high for `width`, sampled on t."""
+    pts_t, pts_v = [0.0], [0.0]
+    for e in edges:
+        pts_t += [e - ramp / 2, e + ramp / 2, e + width - ramp / 2, e + width + ramp / 2]
+        pts_v += [0.0, vdd, vdd, 0.0]
+    return np.interp(t, pts_t, pts_v)
+
+
+def test_record_end_keeps_the_last_fb_with_its_own_reference():
+    """The lock bench's record runs half a reference period past the judged end (3 us here), so an
+    fb edge 30 ps before the last reference edge, which falls 5 ps after the judged end, is paired
+    with it: the loop reads locked with its -30 ps offset. Cut at the judged end, the same record
+    pairs that fb edge with the reference edge before it, a 20 ns error in its last cycle."""
+    from heipl import lockbench
+    f_ref, n, t_stop = 50e6, 6, 3.0e-6
+    ref = [k / f_ref + 5e-12 for k in range(1, 152)]         # the 150th 5 ps after t_stop
+    fb = [r - 30e-12 for r in ref[2:150]]
+    clk = [a + (b - a) * (i + 1) / n for a, b in zip(fb[:-1], fb[1:]) for i in range(n)]
+    t = np.sort(np.unique(np.concatenate([np.linspace(0.0, t_stop + 0.5 / f_ref, 400001),
+                                          np.array(ref + fb + clk)])))
+    v = {"time": t, "v(ref)": _pulses(t, ref), "v(xdut.fb)": _pulses(t, fb),
+         "v(clk_out)": _pulses(t, clk, width=1.6e-9)}
+    e = lockbench.edges(v, 1.8, f_ref)
+    res = lockdetect.detect(e["ref"], e["fb"], e["clk"], n, f_ref, lockbench.T_EN)
+    assert e["fb"][-1] == pytest.approx(ref[149] - 30e-12, abs=1e-12)
+    assert res.locked
+    assert res.cycles[-1].phase_error == pytest.approx(-30e-12, abs=1e-12)
+    assert res.spo == pytest.approx(-30e-12, abs=1e-12)
+    cut = t <= t_stop
+    short = {k: (w[cut] if k != "time" else t[cut]) for k, w in v.items()}
+    e = lockbench.edges(short, 1.8, 1e30)                  # no extension: judged to the cut
+    res = lockdetect.detect(e["ref"], e["fb"], e["clk"], n, f_ref, lockbench.T_EN)
+    assert not res.locked
+    assert res.cycles[-1].phase_error == pytest.approx(20e-9 - 30e-12, abs=1e-12)

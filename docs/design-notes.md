@@ -568,9 +568,9 @@ working tree after 65db6bb, `/usr/bin/time ngspice -b lock.sp`):
   for only 13 % of the cost; the rest comes with the extra instances (fingers and resistor
   segments, not separated further). A drawn leaf costs its instances: the leaves are drawn with as
   few fingers as their matching needs.
-- **The record:** 3.0 µs in place of 4.0 µs. The worst lock (2.09 µs at ss, CI run of 17faa5b)
-  with its 16 cycles ends at 2.41 µs; a lock after 2.68 µs reads as no lock, which fails the row
-  as a late lock would. lock_n5 (1.79 µs at tt) runs 2.8 µs.
+- **The record:** 2.8 µs in place of 4.0 µs (3.0 µs in bdc3acd's CI run). The worst lock (2.09 µs
+  at ss in that run) with its 16 cycles ends at 2.41 µs; a lock after 2.48 µs reads as no lock,
+  which fails the row as a late lock would. lock_n5 (1.91 µs at tt) runs 2.5 µs.
 - **The short decks:** the `cp` staircase holds each of 20 window points (≤ 49 mV apart, review
   DR-2) for 1.5 µs instead of 24 for 3 µs (the matching loop's zero has a 0.2 µs time constant),
   and the up-only and both-on copies stay, the leakage copy goes (vctrl's leakage for the spur is
@@ -645,3 +645,71 @@ about 0.1 µs after vctrl: 1.1 µs inside the 2 µs row with the W = 1, L = 2 sw
   and pfd_cp_gain (36–44 µA) cannot both hold. The drawn PFD's long pulse brings pfd_cp_gain into
   its row (42.61 / 42.49 / 42.56 µA, offset +0.3 / −28.0 / +28.2 ps; `signoff sim` of pfd_cp on a
   copy of heipl.toml with the PFD's layout) and leaves pfd_reset open.
+
+## The VCO core drawn (layout/vco.py; circuits/vco.spice the leaf, ring.spice the ring)
+
+The leaf `vco` holds the V2I, the ring (now its own subcircuit) and the buffer; the nets between them
+(vbp, vbn, ring) are the leaf's own, so benches probe v(X.vbn) in both the schematic and the flat
+extracted netlist. Figures below from `signoff run signoff/vco.toml` and `signoff sim` of single
+benches on the working tree of bdc3acd.
+
+- **Ring wiring (hazard 2): the first drawing ran at half speed.** With the pump's channel scheme
+  the ring nodes carried n1 31.2, n2 30.5, ring 34.6 fF of wiring against a 9.2 fF MIM: f(VDD −
+  0.5 V) 229 MHz at tt extracted, against 428 on the schematic. Cause: each node had tracks in three
+  channels plus a trunk, with its loads, stop-state devices and the buffer at the rows' far ends
+  (node ring: 90 µm of metal 2, 37 µm of metal 3, 62 µm of metal-1 stubs). Fix: the stages as
+  aligned columns with their gates facing a shared strip, one metal-3 riser a node carrying its MIM
+  through a metal-4 neck: 12 / 12 / 16 fF (loads inside the stages), 9.6 / 9.6 / 12.4 (gate-side
+  edges aligned), 8.8 / 8.7 / 11.6 (one strip line), 7.9 / 7.7 / 10.9 fF. About 6 fF of each is the
+  devices' own (removing n1's gate line took 4.1 fF, 2 of it gate-poly heads; its drain lines
+  3.0 fF).
+- **The MIM loads shrank to the kit's minimum** (1 × 1 µm, 2.65 fF, from 2 × 2 µm, 9.2 fF): the
+  wiring is more than the 6.6 fF a MIM can give back, so "shrink by the wiring" stops there. The
+  schematic alone now runs about 18 % fast (vco_ceiling 557 MHz at tt, −40 °C on the schematic): the
+  schematic is no longer what is signed off; the drawn core is.
+- **Finger splits cost speed.** With the MIMs at minimum the core still gave 336 MHz at ss, −40 °C
+  and 406.5 at tt (428 on the schematic). Cause, from nf runs on the schematic at tt: the switch
+  pfet as two 3 µm fingers −2.5 %, the switch nfet as two 1 µm fingers −1.3 %, the tails as four
+  4.3 µm fingers −3.2 %; mirrors split alike on both sides moved under 0.3 %. Fix: one finger for
+  each switch, tails in 8.6 µm fingers (−0.3 %). Fewer, wider mirror fingers also cut the extracted
+  core from 134 to 89 MOSFETs a copy (nine extracted vco runs: 530 → 297 s).
+- **Resistor heads.** Every res_high_po instance adds a head and 0.247 µm of body: drawn in segments,
+  the degeneration resistor XRD came out 15 % high (Kvco 316 against 350 MHz/V at tt) and vref 8 mV
+  high, and shorter segments fail LVS, which compares lengths. Fix: the schematic's resistors are
+  chains of the drawn segments (xrd1–2 at 2.765 µm, xrt1–6 at 9.19, xrb1–6 at 7.525), equal to the
+  first cut's values at 27 °C.
+- **The vco bench read unsettled copies.** With en rising at 1 ns, the 0.5 V copy's pin node stayed
+  at 1.80 V until about 20 ns and settled near 80 ns; the read at 40 ns was 2.9 % low (115.3 against
+  118.76 MHz, tt, 27 °C). Fix: en high from the operating point, each ring started by an initial
+  condition on its ring node; in 400 ns records every copy at tt and at the four extreme
+  process-temperature pairs is within 0.1 % from its third rising edge (worst: ff, 125 °C, 0 V, its
+  second period 0.08 % low). The bench reads from the third edge, one period for the 0 and 0.5 V
+  copies and six for the others, and stops at 44 ns: about 2,200 time points against 8,000.
+- **DRC on the way:** trunk ends 0.08 µm apart (met3.2; the trunks run 0.2 µm past their tracks:
+  0.7 µm kept between ends) and a 0.16 µm² via pad on the MIM's wrap (met3.6: now 0.4 × 0.62 µm).
+- **Extracted core** (`signoff run signoff/vco.toml`): f(VDD − 0.5 V) 350.6 MHz at ss, −40 °C
+  (budget ≥ 345), every f(0.5 V) ≤ 150.4 MHz (≤ 240), every f(VDD) ≤ 473.4 MHz (ff, −40 °C; ≤ 500),
+  Kvco 294–397 MHz/V; 48.4 × 121.8 µm (5,897 µm², over the plan's 50 × 50 µm), 524 fF of wiring.
+  The duty cycle at 0.5 V is 38 % at ff, 125 °C (no row holds it).
+
+## Lock runs with every leaf but the filter drawn
+
+Figures from `bash .ci/run` on a clean clone of bdc3acd (six cores, beside the two-core run).
+
+- **A lock at ss read as none: the record ended on a reference edge.** With a 3.0 µs record, the
+  last reference edge (vdd/2 crossing) falls at 3.000 µs, on the record's end, and at ss the
+  locked fb edges come 10–60 ps early: the last fb edge at 2.99999 µs was paired with the
+  reference edge before it (20 ns of error), so no good cycle stood at the end. The cycles before
+  it were good from 2.09 µs on (phase errors −4 to −60 ps). Fix: the transistor run goes on half a
+  reference period past the judged record and fb and clk_out edges are judged up to its end, as the
+  model's run already did (heipl.lockbench.edges; its test builds such a record). Read again this
+  way, the same records give lock 1.89 / 2.09 / 1.51 µs at tt / ss / ff.
+- **The static phase offset left its stretch row at ss and ff:** +15.1 / −37.7 / +37.2 ps (the
+  same runs, read again). The PFD driving the pump nets +1.07 fC a cycle at zero phase at ss and
+  −1.31 fC at ff (pfd_cp's q0_fc: balance −28.0 / +28.2 ps, gain 42.5 µA), against +0.71 / −1.00 fC
+  with the pump alone drawn and no wire estimate. Two moves add up: with the 10 fF a line of
+  top-level wiring (and the five-offset bench) the PFD's schematic balanced at −29.6 ps at ss, and
+  the drawn PFD's longer overlap (507 / 292 ps) took ff from +10.5 to +28.2 ps. The sign flips
+  between ss and ff, so no fixed delay between the up and dn paths can balance both; a shorter
+  overlap is the lever (the low-Vt loop pfets of pfd_reset's attempt B balanced at −2.1 ps at ss),
+  at the cost of pfd_cp_gain. Open; no attempt made yet.

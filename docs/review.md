@@ -58,3 +58,18 @@ design as built, and each that held for the plan is entered here in short.
 | RR-2 | holding the op-amp's output while vctrl is low winds the replica up | `lock` prints match_us at every corner | run: the loop stays closed, fed max(vctrl, vref) (vref an nfet diode at 0.74–0.77 V, not 0.5 V: the input pair's tails need it at ss); en low keeps the loop running, so rep starts at vref and pgate at its matched value |
 | RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased extracted cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.1 / 58.7 / 54.1° at tt / ss / ff |
 | RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in all, pump 110, PFD 38, the rest 64; CI 2571 s on 8 cores with the pump extracted |
+
+## Review of the landing that built the specification
+
+| id | finding | test or run that shows it | where it stands |
+|---|---|---|---|
+| B-1 | the divider is not self-starting | the logic bench clears and doubles the token while locked | open: with the lock output (architecture, step 7) |
+| B-2 | the spur figure omits the pump's current shape | `spur` driven by the pump's current over one locked cycle | open: architecture, step 7 |
+| B-3 | the loop margin is below 50° at every code but 4 | `loop` prints the worst margin over the codes and ratios | open: R1 follows the code with the filter's redesign (architecture, step 6) |
+| B-4 | project files spoke of sessions, helpers, issues and a lead | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md quotes the open list of 17faa5b and is regenerated with the filter (step 6) |
+| B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (tt run on the tree before bdc3acd: lock 1.83 µs, 97,741 points) |
+| B-6 | the schematics carried no estimated wire loads | netlists | fixed: cp, vco, pfd and bias drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
+| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | RESULT_B7 |
+| B-8 | file heads and comment weight | reading | in part: v2i, ring, vco, buf, bias and lpf open with a banner and group labels, one reason a device; the benches' Python and the datasheet generator by section are step 7 |
+| B-9 | the layout picture could not be read | reading | fixed: docs/cp-, vco-, pfd- and bias-layout.png, 1200 px on the drawing's long side, port names in columns beside it (`make layout-plot`) |
+| B-10 | `make layout` stopped at the GDS | a run of `make layout` | fixed: it draws every leaf, then `signoff run signoff/NAME.toml --only drc,lvs,pex` on each, printing each check and verdict (on bdc3acd: drc, lvs and pex pass for cp, vco, pfd and bias) |

@@ -121,7 +121,7 @@ DUMMY_LEFT = ("D:pfet_01v8:1.68:0.15", "D:nfet_01v8:0.84:0.15")
 DUMMY_RIGHT = ("D:pfet_01v8:0.42:1", "D:nfet_01v8:0.42:4")
 
 
-# ------------------------------------------------------------------ drawing helpers of this leaf
+# ------------------------------------------------------------------ this leaf's own drawing steps
 def mirrored(cell, draw, axis):
     """Run draw(tmp) on a scratch cell and add its polygons to `cell` mirrored about the line y = axis."""
     tmp = gdstk.Cell("tmp")

@@ -10,94 +10,109 @@ LC VCO became a current-starved ring). A 3-bit pin sets the pump current from 10
 synthesisable SystemVerilog that enters the transistor run through ngspice's d_cosim and Verilator.
 
 ```
- ref ──►┌─────┐ up,upb ┌──────────────┐ vctrl  ┌─────┐ vbp,vbn ┌─────────┐ ring ┌─────┐
-        │ pfd ├───────►│ cp (+opamp)  ├──┬────►│ v2i ├────────►│   vco   ├─────►│ buf ├──► clk_out
- fb ───►│     ├───────►│ icp[2:0]     │  │     └─────┘         └─────────┘      └──┬──┘   (200 fF)
+ ref ──►┌─────┐ up,upb ┌──────────────┐ vctrl ┌──────────────────────────────┐
+        │ pfd ├───────►│ cp (+opamp,  ├──┬───►│ vco: v2i ─► ring ─► buf      ├──► clk_out (200 fF)
+ fb ───►│     ├───────►│  follower)   │  │    └──────────────────────────────┘      │
    ▲    └─────┘ dn,dnb └──────▲───────┘ ┌┴────┐                                     │
-   │                          │ ib_cp   │ lpf │ R1–C1 ‖ C2, discharged while !en    │
+   │                  icp[2:0]│ ib_cp   │ lpf │ R1–C1 ‖ C2, discharged while !en    │
    │                     ┌────┴──┐      └─────┘                                     │
    │             ibias ─►│ bias  ├─► ib_v2i                                         │
    │                     └───────┘                                                  │
    └──────────── fb ◄────[ divider ÷N, n[3:0], RTL: d_cosim/Verilator ]◄────────────┘
 ```
+Drawn and extracted: pfd, cp, vco (V2I, ring and buffer in one leaf) and bias; lpf is a schematic
+until its redesign draws it.
 
 ## Results
 
-Made by one run of `bash .ci/run` on a clean clone of commit 17faa5b (2026-12-20, 8 cores,
-2571 s in all: `signoff run signoff/cp.toml` 64 s, `signoff/heipl.toml` 2448 s; pytest 48 passed),
-from spec/table.md and spec/values.csv of that run; rows in the limits' order, worst value over
-corners and temperatures and where. **Every row of the specification is built and met at every
-corner**: HEIPL locks on transistors with the charge pump drawn and extracted (every row with the
-pump in it simulates the pump's extracted netlist, Magic, C only; the other blocks are schematics),
-the real-number model agrees with the transistors' lock time within 5.3 %, the spur on the model is
-below −91 dBc, and the divider passes its bench, its reset test and the stock flow at 330 and
-500 MHz. signoff/cp.toml (the drawn pump alone: DRC, LVS, extraction, its mismatch row, the
-missing-contact fault) ends in **SIGNOFF PASS**; signoff/heipl.toml ends in SIGNOFF OPEN, only for
-three rows of the project's own (marked open below, each on signoff/pending with its reason and
-three attempts), which is not a sign-off. All four planted faults were caught: the op-amp's inputs
-swapped (cp_mismatch 68–74 %), C2 five times too large (loop margin 38.1–40.3°), the terminal
-count one clock early (divider_bench 4000 failures), and a missing contact in the drawn pump
-(cp:lvs). The datasheet (docs/datasheet.md, `make datasheet`) is built from this run. A second
-`bash .ci/run` on a clean clone of ed6098a (the lock, loop and spur benches share one reader of
-signoff's environment; docs and the datasheet since) gave every figure of spec/values.csv the same
-and took 2509 s.
+Made by one run of `bash .ci/run` on a clean clone of commit a68cc91 (2026-12-20, pinned to six of
+the machine's eight cores with `taskset -c 2-7` while a two-core run took the other two; 3183 s in
+all, 14,478 CPU-seconds; pytest 49 passed), from spec/table.md and spec/values.csv of that run;
+rows in the limits' order, worst value over corners and temperatures and where. Four of the five
+leaves are drawn: the PFD, the pump, the VCO core and the bias, each signed off alone by its own
+configuration (DRC, LVS, extraction and its row) and simulated extracted in every bench of
+signoff/heipl.toml; the loop filter is a schematic until its redesign (architecture, step 6), so
+signoff calls every row whose bench holds it "met on the schematic". **Every binding row of the
+specification is met at every corner with the four leaves extracted**; the stretch row
+static_phase_offset is out at ss and ff (open, below). signoff/cp.toml, vco.toml and bias.toml end
+in **SIGNOFF PASS**; pfd.toml (pfd_reset), lpf.toml (no layout yet) and heipl.toml (match_settling)
+end in SIGNOFF OPEN, each failure on signoff/pending with its reason, which is not a sign-off. All
+five planted faults were caught: the op-amp's inputs swapped (cp_mismatch), C2 five times too large
+(loop margin), the terminal count one clock early (divider_bench), a missing contact in the drawn
+pump (cp:lvs) and a ring stage's load capacitor left out of the drawn VCO (vco:lvs).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| lock_time (N = 6, 50 MHz) | ≤ 3 µs | 2.09 µs (tt 1.83, ff 1.53) | ss_1v62_m40 | met (pump extracted) |
-| lock_time_typical | ≤ 3 µs | 1.83 µs | tt_1v80_27 | met (pump extracted) |
-| vco_low_end, f at 0.5 V | ≤ 270 MHz | 145.1 MHz | ff_1v98_125, 125 °C | met (schematic) |
-| vco_high_end, f at VDD − 0.5 V | ≥ 330 MHz | 352.1 MHz | ss_1v62_m40, −40 °C | met (schematic) |
-| cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.370 % (tt 0.219, ss 0.354) | ff_1v98_125 | met (extracted) |
-| cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 1.165 % | tt_1v80_27, sample 4 | met (extracted) |
+| lock_time (N = 6, 50 MHz) | ≤ 3 µs | 2.09 µs (tt 1.89, ff 1.51) | ss_1v62_m40 | met (four leaves extracted, filter schematic) |
+| lock_time_typical | ≤ 3 µs | 1.89 µs | tt_1v80_27 | met (four leaves extracted) |
+| vco_low_end, f at 0.5 V | ≤ 270 MHz | 150.4 MHz | ff_1v98_125, 125 °C | met (vco extracted) |
+| vco_high_end, f at VDD − 0.5 V | ≥ 330 MHz | 350.6 MHz | ss_1v62_m40, −40 °C | met (vco extracted; also vco.toml, the core alone) |
+| cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.390 % (tt 0.246, ss 0.350) | ff_1v98_125 | met (extracted) |
+| cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 1.195 % | tt_1v80_27, sample 4 | met (extracted) |
 | opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 60.0° (tt 68.6, ss 75.6) | ff_1v98_125 | met (extracted) |
-| follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° | ff_1v98_125 | met (extracted) |
-| loop_phase_margin | ≥ 50° | 54.1° (fc 2.5 MHz) | ff_1v98_125 | met (pump extracted) |
-| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −91.7 dBc (tt −95.9, ss −93.4) | ff_1v98_125 | met (model, pump extracted) |
-| power, locked, tt | ≤ 4.5 mW | 1.284 mW | tt_1v80_27 | met (pump extracted) |
-| model_agreement, lock time | ≤ 20 % | 5.23 % (tt 0.00, ss 2.87) | ff_1v98_125 | met (model against transistors) |
+| follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° (tt 86.5, ss 87.3) | ff_1v98_125 | met (extracted) |
+| loop_phase_margin | ≥ 50° | 53.8° (tt 56.1, ss 58.8) | ff_1v98_125 | met (four leaves extracted) |
+| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −83.1 dBc (tt −94.3, ss −83.6) | ff_1v98_125 | met (model, four leaves extracted) |
+| power, locked, tt | ≤ 4.5 mW | 1.386 mW | tt_1v80_27 | met (four leaves extracted) |
+| model_agreement, lock time | ≤ 20 % | 7.95 % (tt 4.23, ss 1.91) | ff_1v98_125 | met (model against transistors) |
 | divider_bench (Verilator, 4000 periods) | 0 failures | 0 | — | met (RTL) |
-| divider_reset (Icarus, clock held through reset) | 0 unknown | 0 of 5,964 samples | — | met (RTL) |
+| divider_reset (Icarus, clock held through reset) | 0 unknown | 0 | — | met (RTL) |
 | divider_routing (ORFS sky130hd) | 0 violations | 0 | — | met (flow) |
 | divider_setup, worse of 330 and 500 MHz | ≥ 0 ns | +0.172 ns (330 MHz: +1.128) | 500 MHz, ss_n40C_1v60 | met (flow, 5 % derate) |
 | divider_hold | ≥ 0 ns | +0.064 ns | ff_n40C_1v95 | met (flow, 5 % derate) |
-| static_phase_offset (stretch) | ±30 ps | +19.1 ps (tt +15.1, ss −14.2) | ff_1v98_125 | met (pump extracted) |
-| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.792 µs | tt_1v80_27 | met (pump extracted) |
-| vco_ceiling (project's row), f at VDD | ≤ 500 MHz | 487.4 MHz | ff_1v98_125, −40 °C | met (schematic) |
-| pfd_reset (project's row), 32 fF lines | 120–200 ps | 295.7 ps (tt 205.4, ff 174.3) | ss_1v62_m40 | unmet at tt and ss (open) |
-| pfd_cp_gain (project's row) | 36–44 µA | 45.32 µA (tt 44.86, ff 43.95) | ss_1v62_m40 | unmet at tt and ss (open) |
-| pfd_cp_offset (project's row) | ±30 ps | +13.0 ps (tt +4.3, ss −11.1) | ff_1v98_125 | met (pump extracted) |
-| match_settling (project's row) | ≤ 0.3 µs | 0.90 µs (ss 0.52, ff 0.86) | tt_1v80_27 | unmet (open) |
+| static_phase_offset (stretch) | ±30 ps | +36.5 ps (tt +14.8, ss −35.2) | ff_1v98_125 | **unmet at ss and ff** (open) |
+| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.908 µs | tt_1v80_27 | met (four leaves extracted) |
+| vco_ceiling (project's row), f at VDD | ≤ 500 MHz | 473.4 MHz | ff_1v98_125, −40 °C | met (vco extracted) |
+| pfd_cp_gain (project's row) | 36–44 µA | 42.61 µA (ss 42.49, ff 42.56) | tt_1v80_27 | met (pump and PFD extracted) |
+| pfd_cp_offset (project's row) | ±30 ps | +28.2 ps (tt +0.3, ss −28.0) | ff_1v98_125 | met (pump and PFD extracted) |
+| match_settling (project's row) | ≤ 0.3 µs | 0.844 µs (ss −0.041, ff 0.400) | tt_1v80_27 | unmet at tt and ff (open) |
+| pfd_reset (project's row; pfd.toml) | 120–200 ps | 507 ps (tt 349, ff 292) | ss_1v62_m40 | unmet (open) |
+| bias_match (project's row; bias.toml) | ≤ 2 % | 0.880 % (tt 0.740, ff 0.694) | ss_1v62_m40 | met (extracted) |
+| lpf_discharge (project's row; lpf.toml) | ≤ 2 µs | 0.923 µs (tt 0.883, ss 0.880) | ff_1v98_125 | met on the schematic (not drawn yet: open) |
 
-Same run: model_lock_time_us 1.83 / 2.15 / 1.45 µs against 1.83 / 2.09 / 1.53 µs on transistors; the divider's
-power 0.298 mW at 300 MHz (its flow, typical Liberty) beside the analog 1.284 mW.
-acquisition_us 0.73 / 0.91 / 0.67 µs and match_us 1.63 / 1.43 / 1.53 µs at tt / ss / ff (the pump's matching
-loop holds before the lock at every corner); 147k / 144k / 148k time points a lock run (150k at N = 5); power_mw is averaged
-over the run's last 16 reference cycles, locked, and holds the analog blocks and the bench's
-10 µA bias only (d_cosim draws none). The circuit has 212 MOSFETs (the pump with its op-amp and
-follower 110, the PFD 38, the rest 64); the pump gained one resistor (the trim-gate feed) when it
-was drawn. `make crossed` (docs/crossed-corners.md, rerun on the circuits of 7cc2f2e, schematic
-netlists) found only the PFD's reset pulse out, at three of its four crossed corners.
+Same run: model_lock_time_us 1.81 / 2.13 / 1.63 µs against 1.89 / 2.09 / 1.51 µs on transistors;
+acquisition_us 0.79 / 1.45 / 1.13 µs and match_us 1.63 / 1.41 / 1.53 µs at tt / ss / ff; 84k / 82k /
+87k time points a lock run over its 2.8 µs record (76k at N = 5 over 2.5 µs); the divider's power
+0.298 mW at 300 MHz (its flow, typical Liberty) beside the analog 1.386 mW. power_mw is averaged
+over the run's last 16 reference cycles, locked, and holds the analog blocks and the bench's 10 µA
+bias only (d_cosim draws none). The schematic has 212 MOSFETs; the simulated netlist of a lock run
+has 338 MOSFET instances, since each finger of a drawn device is its own (pump 181, VCO core 89,
+PFD 52, bias 12 with its dummies, filter 4). A run of `bash .ci/run` pinned to two cores (`taskset
+-c 0,1`) on a clean clone of bdc3acd (the same circuits with a 3.0 µs lock record; six-core runs
+of bdc3acd and a68cc91 beside it for 104 of its 126 minutes) took 7575 s (126 minutes; 13,941
+CPU-seconds; red, for the lock-record fault that a68cc91 mends): over the 80-minute budget and
+CI's 120-minute stop. CI's CPU time has grown, not fallen by the third that the plan asks (review
+B-7, open: docs/design-notes.md, "CI time with the leaves drawn").
 
-### The drawn pump
+### The drawn leaves
 
-![layout of cp](docs/cp-layout.png)
+| leaf | drawn by | size | area | wiring capacitance | its own row (signoff/NAME.toml) |
+|---|---|---|---|---|---|
+| cp (pump, op-amp, follower) | layout/cp.py | 152.6 × 376.6 µm | 57,465 µm² | 4,624 fF | cp_mismatch 0.390 % (≤ 3 %): PASS |
+| vco (V2I, ring, buffer) | layout/vco.py | 48.4 × 121.8 µm | 5,897 µm² | 524 fF | vco_high_end 350.6 MHz (≥ 330): PASS |
+| pfd | layout/pfd.py | 37.8 × 15.0 µm | 568 µm² | 112 fF | pfd_reset 349 / 507 / 292 ps (120–200): open |
+| bias | layout/bias.py | 32.1 × 26.3 µm | 843 µm² | 42 fF | bias_match 0.880 % (≤ 2 %): PASS |
+| **sum of the four** | | | **64,773 µm²** | **5,302 fF** | |
 
-`make layout` runs layout/cp.py, a gdstk script that reads the pump's three schematic files and
-draws cell `cp` (with the op-amp and the follower inside it) into build/layout/cp.gds: each device
-from its own rectangles, placed by a hand-written floorplan of rows in tap rings, and wired by a
-fixed scheme (gate stubs up, source and drain stubs down, one metal-2 track a net in each channel,
-one metal-3 trunk a net). The up sources (W = 94, L = 8), their trims and the down sources stand in
-common-centroid lines with the replica in the middle and dummies at the ends; the op-amp's and the
-follower's pairs and mirrors are split ABBA (the op-amp's input ABCCBA); the MIM capacitors stand
-beside the device rows, not over the sources. Same CI run: `cp:drc` (Magic and the kit's KLayout
-deck) and `cp:lvs` (netgen) clean; **cp.area_um2 57,465 µm²** (152.6 × 376.6 µm) and **cp.wiring_fF
-4,624 fF** of extracted wiring capacitance (the MIM plates' own parasitics included). The pump
-alone takes 0.057 mm² of the plan's 0.06 mm² for the whole macro (HEIPL architecture, budgets):
-the L = 8 source fingers, the tap strips between them and the wiring channels; no area row
-gates it, and compaction is left until the other blocks are drawn.
-`make layout-plot` redraws the picture above from the GDS with KLayout in batch. What the
-extraction moved and how each row was mended is in docs/design-notes.md, "Layout of the pump".
+The figures are each configuration's in the same CI run (area_um2, wiring_fF). The four leaves take
+0.065 mm² against the plan's 0.06 mm² for the whole macro: the pump alone takes 0.057 mm², and the
+VCO core came out at 48 × 122 µm against a 50 × 50 µm estimate (its rows are drawn for short ring
+nodes, not for area); compaction is left until every block is drawn.
+
+![layout of cp](docs/cp-layout.png) ![layout of vco](docs/vco-layout.png)
+
+![layout of pfd](docs/pfd-layout.png) ![layout of bias](docs/bias-layout.png)
+
+Each leaf is a short gdstk script in layout/ that reads its schematic and places its devices with
+the shared primitives of layout/devices.py (MOS fingers, tap rings, MIM, poly resistor, vias,
+labels), in its own floorplan and with its own wires: the pump's common-centroid source lines with
+the replica in the middle (design notes, "Layout of the pump"); the VCO's three ring stages as
+identical columns in line with their dummies, each ring node on one short riser to its MIM, the
+V2I's mirror pairs split alike beside the starving devices; the PFD's two halves as mirror images
+about the enable inverter, so that up and dn see the same wiring (5.07 / 5.07 fF); the bias's diode
+and its two copies common-centroid in three rows of two fingers. What each drawing moved and how
+each row was mended is in docs/design-notes.md. `make layout` draws every leaf and runs signoff's
+DRC, LVS and extraction on each; `make layout-plot` redraws the pictures.
 
 ### The real-number model and the reference spur
 
@@ -130,56 +145,61 @@ state after an upset.
 ## Two commands
 
 On a fresh machine, from the project's root (each builds and installs what it needs: the Python
-packages of requirements.txt and the Verilated divider):
+packages of requirements.txt, the Verilated divider and the leaves' GDS):
 
-    make lock                      # the main job: whole circuit on transistors, lock bench at
-                                   # tt_1v80_27, N = 6 (50 MHz), then the model; CORNER=ss_1v62_m40 N=5 etc.
+    make lock                      # the main job: the lock bench as signoff runs it, every drawn
+                                   # leaf extracted, at tt_1v80_27, N = 6 (50 MHz); CORNER=ss_1v62_m40 N=5 etc.
     make test                      # the tests: pytest, then signoff run on every configuration
 
-`make lock CORNER=C N=K` runs the lock bench at any corner of the limits (tt_1v80_27,
-ss_1v62_m40, ff_1v98_125) with the reference at 300 MHz / K. It prints the simulated time every
-0.25 µs as it goes, then lock_time_us, acquisition_us, match_us (when the pump's matching loop
-holds its replica node within 10 mV of vctrl), spo_ps, power_mw and the transient's time points,
-and ends with one line that says whether the lock meets the specification's 3 µs. One 4 µs run
-took 10.5–11 minutes on one core of this machine with two others running beside it (runs at tt,
-ss and ff on the schematic pump, before this issue; about 147,000 time points each), and 24–26
-minutes with five others beside it on the extracted pump (the lock runs of this issue's signoff
-runs; 144,000–148,000 time points).
-After the transistor run, `make lock` simulates the model's parameters at the same corner and runs
-the model from the same start (model_lock_time_us, model_error_pct); standalone it takes the
-pump's schematic. Other targets: `make spur CORNER=C` (the spur bench in `signoff sim`, on the
-extracted pump), `make model` (the model's Verilator build), `make divider-tb`, `make
-divider-reset` and `make divider-flow` (the divider's benches and flow), `make datasheet
-ORIGIN='...'` (docs/datasheet.md and its plots from the last `signoff run` of heipl.toml, with its
-own ngspice runs in build/datasheet/: about 35 minutes two at a time).
-`make tables` writes the sizing tables (gm/ID, ID/W, gm/gds, fT against L and VGS of
-nfet_01v8, nfet_01v8_lvt and pfet_01v8, and the delay of a current-starved inverter, at the three
-corners) into build/tables/; the circuits' size comments cite them. `make crossed` runs each
-block's shortest bench at four crossed corners outside CI and writes docs/crossed-corners.md.
+`make lock CORNER=C N=K` runs `signoff sim -D n=K signoff/heipl.toml lock --corner C`: the lock
+bench at a corner of the limits (tt_1v80_27, ss_1v62_m40, ff_1v98_125) with the reference at
+300 MHz / K, on the netlist that is signed off (the pump, VCO core, PFD and bias extracted from
+their GDS, the filter's schematic, the top-level wire estimates). It first simulates the model's
+parameters at that corner, then prints the simulated time every 0.25 µs as the transistor run goes,
+then signoff's rows at that corner, lock_time_us, acquisition_us, match_us (when the pump's matching
+loop holds its replica node within 10 mV of vctrl), spo_ps, power_mw, the model's lock time and its
+error, and the transient's time points, and ends with one line that says whether the lock meets the
+specification's 3 µs (exit 0 when it does). The judged record is 2.8 µs. In the CI run above, one
+lock run took 40–41 (the model's parameters about 6 of them, the 2.8 µs transient 34–35) minutes of wall time beside the rest of the run.
+Other targets: `make layout` (every leaf drawn, then signoff's DRC, LVS and extraction on each,
+with each check's verdict), `make layout-plot` (docs/NAME-layout.png), `make spur CORNER=C` (the
+spur bench in `signoff sim`, extracted leaves), `make model` (the model's Verilator build), `make
+divider-tb`, `make divider-reset` and `make divider-flow` (the divider's benches and flow), `make
+datasheet ORIGIN='...'` (docs/datasheet.md and its plots from the last `signoff run` of
+heipl.toml, with its own ngspice runs in build/datasheet/; the datasheet in docs/ is still the one
+made from the CI run of 17faa5b, with the pump alone drawn). `make tables` writes the sizing
+tables (gm/ID, ID/W, gm/gds, fT against L and VGS of nfet_01v8, nfet_01v8_lvt and pfet_01v8, and the
+delay of a current-starved inverter, at the three corners) into build/tables/; the circuits' size
+comments cite them. `make crossed` runs each block's shortest bench at four crossed corners outside
+CI and writes docs/crossed-corners.md (last run on the circuits of 7cc2f2e).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`): `make
-test` runs `signoff run` on signoff/cp.toml (the drawn pump: DRC, LVS, extraction, its mismatch
-row and the missing-contact fault) and on signoff/heipl.toml, which
-simulates every bench at the typical, slow-cold and fast-hot corners (and a 30-sample fixed-seed
-mismatch run of the pump) and holds each figure to the specification's limits
-(signoff/heipl.limits.toml and signoff/cp.limits.toml, equal copies of the locked files). Its last
-line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
-failed is on the open list, signoff/pending, which CI prints with the reason of each row; it is not
-a sign-off.
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make
+test` runs pytest, then `signoff run` on signoff/heipl.toml (kind models: every bench at the
+typical, slow-cold and fast-hot corners, every drawn leaf extracted, a 30-sample fixed-seed mismatch
+run of the pump, three planted faults) and, beside it on two cores, on each leaf's own configuration:
+cp.toml, vco.toml, pfd.toml and bias.toml (kind analog: DRC with Magic and the kit's KLayout deck,
+LVS with netgen, C-only extraction, the leaf's own row on its extracted netlist; cp and vco each with
+a layout fault) and lpf.toml (the filter's row on its schematic until it is drawn). Each holds its
+figures to the locked limits (signoff/*.limits.toml, equal copies of the locked files). The last line
+of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed is on the open list, signoff/pending, which CI prints with the reason of each row; it is
+not a sign-off. Stretch rows gate nothing in signoff; an unmet one stands on the open list under a
+key stretch:CONFIG:ROW. `.ci/run` prints each stage's wall time and, at its end, the CPU time of
+everything it ran.
 
 ## Layout of the project
 
 | path | what |
 |---|---|
-| circuits/ | one block a file: bias, pfd, cp with cp_opamp and cp_buf, lpf, v2i, vco, buf; heipl.spice wires them; divider.spice brings in the RTL |
+| circuits/ | one block a file: bias, pfd, cp with cp_opamp and cp_buf, lpf, vco (the leaf) with v2i, ring and buf; heipl.spice wires them and carries the top-level wire estimates; divider.spice brings in the RTL |
 | rtl/ | divider.sv (divide-by-N, 4…8, asynchronous reset from en), its d_cosim wrapper, its Verilator bench and Icarus reset test, and their make rules |
 | model/ | pll_model.sv (the loop's real-number model), pll_tb.sv (runs it with parameters from the command line), model.mk |
 | flow/ | divider/ (ORFS configuration, SDC, final timing script) and divider.mk |
-| benches/ | plain ngspice decks: vco, cp, opamp, follower, pfd, pfd_cp; divider_cosim (the divider alone) |
+| benches/ | plain ngspice decks: vco, cp, opamp, follower, pfd, pfd_cp, bias, lpf; divider_cosim (the divider alone) |
 | heipl/ | Python: sizing tables, the lock bench, the loop phase-margin bench, the model's parameters and runner, the spur bench and measurement, the divider's flow bench, the datasheet generator, the crossed-corner runs, the lock detector, a raw-file reader |
-| layout/ | cp.py (the pump's layout script, gdstk) and plot.py (the layout's picture, KLayout in batch) |
-| signoff/ | heipl.toml (cells, benches, faults), cp.toml (the drawn pump: DRC, LVS, extraction, its row and fault), the locked limits, the open list `pending` |
+| layout/ | devices.py (the drawing primitives), one script a drawn leaf (cp.py, vco.py, pfd.py, bias.py, gdstk) and plot.py (the leaves' pictures, KLayout in batch) |
+| signoff/ | heipl.toml (cells, benches, faults), one configuration a leaf (cp, vco, pfd, bias, lpf), the locked limits, the open list `pending` |
 | tests/ | pytest tests, test waveforms in tests/cases/ (with their generator), planted faults in tests/faults/ |
-| docs/ | datasheet.md and datasheet-*.png (generated by `make datasheet`), design-notes.md (each design failure, cause and fix), review.md (the review findings and their tests), crossed-corners.md (generated by `make crossed`), cp-layout.png (generated by `make layout-plot`) |
+| docs/ | datasheet.md and datasheet-*.png (generated by `make datasheet`), design-notes.md (each design failure, cause and fix), review.md (the review findings and their tests), crossed-corners.md (generated by `make crossed`), NAME-layout.png (generated by `make layout-plot`) |

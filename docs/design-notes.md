@@ -581,6 +581,16 @@ working tree after 65db6bb, `/usr/bin/time ngspice -b lock.sp`):
   offset is steeper near zero than over ±300 ps, so the span was kept.
 - **The small configurations** (cp, vco, pfd, bias, lpf) run beside heipl.toml (`make signoff`),
   not after it.
+- **What it came to: no cut.** `.ci/run` on a clean clone of bdc3acd took 3018 s and 12,655
+  CPU-seconds on six cores (`taskset -c 2-7`, a two-core run beside it), on a68cc91 3183 s and
+  14,478 CPU-seconds, against about 12,000 CPU-seconds before the leaves were drawn (the review's
+  estimate for 65db6bb). The shorter records and decks saved about a fifth of the old work, and
+  the drawn VCO core, PFD and bias took it back: a lock run now simulates 338 MOSFET instances
+  (pump 181, VCO core 89, PFD 52, bias 12, filter 4) where the schematic has 212, and the model's
+  Kvco decks run nine extracted VCO cores. One lock run took 40–41 minutes of wall time in the
+  a68cc91 run (6 of them the model's parameters). Pinned to two cores: see the README. Open
+  (review B-7): the levers left are the instances (fewer fingers and dummies where matching allows;
+  the pump's 181), the model's parameter decks, and fewer lock records.
 
 ## The bias drawn (layout/bias.py, benches/bias.sp)
 
@@ -694,7 +704,7 @@ benches on the working tree of bdc3acd.
 
 ## Lock runs with every leaf but the filter drawn
 
-Figures from `bash .ci/run` on a clean clone of bdc3acd (six cores, beside the two-core run).
+Figures from `bash .ci/run` on clean clones of bdc3acd and a68cc91 (six cores each, `taskset -c 2-7`).
 
 - **A lock at ss read as none: the record ended on a reference edge.** With a 3.0 µs record, the
   last reference edge (vdd/2 crossing) falls at 3.000 µs, on the record's end, and at ss the
@@ -702,10 +712,10 @@ Figures from `bash .ci/run` on a clean clone of bdc3acd (six cores, beside the t
   reference edge before it (20 ns of error), so no good cycle stood at the end. The cycles before
   it were good from 2.09 µs on (phase errors −4 to −60 ps). Fix: the transistor run goes on half a
   reference period past the judged record and fb and clk_out edges are judged up to its end, as the
-  model's run already did (heipl.lockbench.edges; its test builds such a record). Read again this
-  way, the same records give lock 1.89 / 2.09 / 1.51 µs at tt / ss / ff.
-- **The static phase offset left its stretch row at ss and ff:** +15.1 / −37.7 / +37.2 ps (the
-  same runs, read again). The PFD driving the pump nets +1.07 fC a cycle at zero phase at ss and
+  model's run already did (heipl.lockbench.edges; its test builds such a record). With it (a68cc91,
+  2.8 µs judged): lock 1.89 / 2.09 / 1.51 µs at tt / ss / ff.
+- **The static phase offset left its stretch row at ss and ff:** +14.8 / −35.2 / +36.5 ps
+  (a68cc91). The PFD driving the pump nets +1.07 fC a cycle at zero phase at ss and
   −1.31 fC at ff (pfd_cp's q0_fc: balance −28.0 / +28.2 ps, gain 42.5 µA), against +0.71 / −1.00 fC
   with the pump alone drawn and no wire estimate. Two moves add up: with the 10 fF a line of
   top-level wiring (and the five-offset bench) the PFD's schematic balanced at −29.6 ps at ss, and

@@ -11,15 +11,15 @@ unless another command is named.
 
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
-| DR-1 | replica loop turns the up current off at vctrl = 0 | `cp` prints iup_0v_ua and iup_0v25_ua at every corner; `lock` starts from vctrl = 0 | run and passing on the drawn pump (extracted): the fixed up source is 0.904 of the unit and the trim only adds; iup_0v_ua 40.3 / 39.9 / 40.5 µA and iup_0v25_ua 40.3 / 39.8 / 40.4 µA at tt / ss / ff (≥ 32 µA); `lock` starts from vctrl = 0 and locks at every corner |
-| DR-2 | no single op-amp input pair covers the window at ss | `cp` sweeps 0.5…VDD−0.5 V in 1/24 of the window (≤ 41 mV) at every corner; `opamp` in 0.1 V steps | run and passing for the rows, by another route than the plan's: the op-amp's nfet_01v8_lvt pair works from about 0.71 V at ss, and a parallel input on vref (an nfet diode, 0.77 / 0.75 / 0.74 V at ss / tt / ff) holds the replica at max(vctrl, vref); below vref the cascoded sources keep the match (cp_mismatch 0.22–0.37 % over the window at every corner, extracted). The plan's input range 0.3 V…VDD−0.4 V on the op-amp's own inputs is not met |
+| DR-1 | replica loop turns the up current off at vctrl = 0 | `cp` prints iup_0v_ua and iup_0v25_ua at every corner; `lock` starts from vctrl = 0 | run and passing on the drawn pump (extracted): the fixed up source is 0.904 of the unit and the trim only adds; iup_0v_ua 40.3 / 39.9 / 40.5 µA and iup_0v25_ua 40.3 / 39.8 / 40.4 µA at tt / ss / ff (≥ 32 µA; unchanged with the other leaves drawn, README's run); `lock` starts from vctrl = 0 and locks at every corner |
+| DR-2 | no single op-amp input pair covers the window at ss | `cp` sweeps 0.5…VDD−0.5 V in 1/20 of the window (≤ 49 mV) at every corner; `opamp` in 0.1 V steps | run and passing for the rows, by another route than the plan's: the op-amp's nfet_01v8_lvt pair works from about 0.71 V at ss, and a parallel input on vref (an nfet diode, 0.77 / 0.75 / 0.74 V at ss / tt / ff) holds the replica at max(vctrl, vref); below vref the cascoded sources keep the match (cp_mismatch 0.22–0.37 % over the window at every corner, extracted). The plan's input range 0.3 V…VDD−0.4 V on the op-amp's own inputs is not met |
 | DR-3 | the V2I's threshold eats the window at ss | `vco` rows at −40, 27 and 125 °C at every corner; the V2I transfer in the `loop` bench's Z(s) run | run and passing for the rows (vco_low_end, vco_high_end, vco_ceiling at every corner and temperature); the plan's turn-on ≤ 0.5 V at ss, −40 °C is not met (f(0.5 V) = f(0) there, design notes) and Kvco at lock is 274 MHz/V at ss against the 300–430 budget (`loop` bench); the V2I transfer costs 0.5–1.5° of loop margin |
 | DR-4 | bridge levels, enable on a reference edge, edges paired by index | bridges in the divider's netlist at vdd/2, out_high = vdd, 10 ps; `en` at 30 ns mid-period in `lock`; pytest `slips` case of the lock detector; `lock` at ff | run and passing: circuits/divider.spice sets the bridges; `en` at 30 ns mid-period in heipl/lockbench.py; pytest `slips` passes; `lock` locks at ff (README's table) |
 | DR-5 | the divider is timed only to 330 MHz while the ring runs faster | `vco` prints f_vdd_mhz, held to 500 MHz by the project's row `vco_ceiling`; `divider_flow` at 500 MHz | run and passing: vco_ceiling ≤ 500 MHz at every corner and temperature; `divider_flow` times the routed divider at 330 and 500 MHz over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate: setup_slack_fmax_ns +0.172 ns (500 MHz, ss_n40C_1v60), setup_slack_330_ns +1.128 ns, and setup_slack_ns, the worse of the two, holds the row divider_setup; the first RTL (a binary counter) missed by 3.58 ns and was rebuilt as a one-hot token (design notes, "Divider through the stock flow") |
 | DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
 | DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 1.88 / 2.24 / 1.46 MHz at tt / ss / ff (extracted pump) |
-| DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.83 / 2.09 / 1.53 µs at tt / ss / ff (pump extracted); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in the CI runs of 17faa5b and 5361ee5) |
-| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run: met at ff, 205 / 296 ps at tt / ss with the drawn pump's 32 fF line load and the PFD's drivers widened for it (open list, three attempts in the design notes); `spur` run and passing: −95.9 / −93.4 / −91.7 dBc at tt / ss / ff on the model, with the extracted pump's net charge per cycle at zero phase error (−0.55 / +0.71 / −1.00 fC) and its leakage at 125 °C (0.11–0.12 nA). The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
+| DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.89 / 2.09 / 1.51 µs at tt / ss / ff with the pump, VCO core, PFD and bias extracted (README's run; 1.83 / 2.09 / 1.53 µs with the pump alone drawn); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in the CI runs of 17faa5b and 5361ee5) |
+| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run on the drawn PFD (pfd.toml, 42 fF a line: the drawn pump's 32 fF and the 10 fF wire estimate): 349 / 507 / 292 ps at tt / ss / ff, unmet (open list; the PFD/pump gain rows pull the other way, design notes, "The PFD drawn"); `spur` run and passing: −94.3 / −83.6 / −83.1 dBc at tt / ss / ff on the model, with every leaf but the filter extracted: the net charge per cycle at zero phase error at 125 °C is now −0.68 / +1.31 / −1.75 fC (the drawn PFD's longer overlap) and the leakage 0.11–0.12 nA. The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
 | DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` before 17faa5b, against 54–59° without it) |
 | DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | run: `lock` power_mw 1.284 mW at tt (the analog blocks and the bench's bias only, pump extracted); `divider_flow` power_mw 0.298 mW at 300 MHz (typical Liberty, activity at N = 6 stated in flow/divider/timing.tcl); the datasheet gives both, each with its run |
 
@@ -39,12 +39,12 @@ design as built, and each that held for the plan is entered here in short.
 
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
-| R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.90 / 0.52 / 0.86 µs at tt / ss / ff on the drawn pump: unmet at every corner (open list), though the match holds from 1.43–1.63 µs, before the lock at every corner |
-| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump: the drawn lines (25.5–31.6 fF) first cut the reset-only pulse (gain 59–61 µA, no lock at ss); the PFD's drivers are 1.6 times wider for them: gain 44.86 / 45.32 / 43.95 µA at tt / ss / ff, unmet at tt and ss (open list, three attempts in the design notes); offset +4.3 / −11.1 / +13.0 ps, met at every corner (net charge by `meas avg`: ngspice's `meas integ` read short on these currents, design notes) |
-| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs (pump 110, PFD 38, the rest 64) and the extracted pump's 1,273 wiring capacitors; 144k–150k time points a lock run; CI 2571 s on 8 cores with the model, spur and divider benches (README) |
+| R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.844 / −0.041 / 0.400 µs at tt / ss / ff with four leaves extracted (README's run; 0.90 / 0.52 / 0.86 µs with the pump alone drawn): unmet at tt and ff (open list, three attempts in the design notes) |
+| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump and PFD with the 10 fF wire estimate on each line, five offsets (−300 … +300 ps): gain 42.61 / 42.49 / 42.56 µA at tt / ss / ff, met (with the pump alone drawn: 44.86 / 45.32 / 43.95 µA, unmet at tt and ss; the drawn PFD's longer reset pulse brought it in, design notes); offset +0.3 / −28.0 / +28.2 ps, met but near the limit at ss and ff, and the lock's static phase offset is out there (open list) |
+| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs in the schematic; a lock run simulates 338 MOSFET instances (each drawn finger its own: pump 181, VCO core 89, PFD 52, bias 12, filter 4) with the leaves' wiring; 82k–87k time points over a 2.8 µs lock record; see B-7 for CI's time |
 | R-4 | the review table said false things | reading | fixed: rows DR-10 and DR-11 above say what is true |
 | R-5 | a circuit comment named people; the README's run time was not the measured one | reading | fixed: lpf.spice's port note rewritten; the README gives the measured lock-run time with its run |
-| R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run: the drawn pump loads the lines with 25.5–31.6 fF, so the bench loads each with 32 fF and the PFD's drivers are 1.6 times wider; PFD power 42.4 / 33.9 / 61.1 µW at tt / ss / ff (over 50 at ff); reset 205 / 296 / 174 ps at tt / ss / ff: unmet at tt and ss (open list) |
+| R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run on the drawn PFD (pfd.toml): each line carries 42 fF (the drawn pump's 32 fF and the 10 fF top-level wire estimate); reset 349 / 507 / 292 ps at tt / ss / ff, unmet (open list: the loop nodes' 8–10 fF of wiring doubles its steps; three layout steps and two circuits tried, design notes, "The PFD drawn"); power 62 / 50 / 87 µW at tt / ss / ff (over the 50 µW budget at tt and ff) |
 | R-7 | a feedback amplifier without a stability figure | locked row follower_phase_margin, `follower` bench | run and passing on the extracted pump (85.8–87.3° over the corners). The bench takes the loop gain from the closed-loop response vctrl → dmp (T = H/(1 − H), pgate held for AC), not from a Tian probe: the follower's output is its own inverting input by a wire inside cp, whose fixed ports give no joint to break |
 | R-8 | no lock row at the typical corner alone | locked row lock_time_typical | run and passing (README's table) |
 | R-9 | long file headers | reading | fixed: every circuit file and deck opens with one ruled banner; reasons beside the devices, longer ones in the design notes |
@@ -56,8 +56,8 @@ design as built, and each that held for the plan is entered here in short.
 |---|---|---|---|
 | RR-1 | a plain Miller op-amp cannot slew 5 V/µs and keep its margin | `opamp` (phase margin) and `lock` (match_us) at every corner | run: split tails joined by 230 kΩ (Gm ≈ 8 µS) with a 5 µA tail each; margin 60.0° or more at every corner on the drawn pump, with the units' trim gates fed through 150 kΩ (design notes); match_lag_us unmet (R-1) |
 | RR-2 | holding the op-amp's output while vctrl is low winds the replica up | `lock` prints match_us at every corner | run: the loop stays closed, fed max(vctrl, vref) (vref an nfet diode at 0.74–0.77 V, not 0.5 V: the input pair's tails need it at ss); en low keeps the loop running, so rep starts at vref and pgate at its matched value |
-| RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased extracted cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.1 / 58.7 / 54.1° at tt / ss / ff |
-| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in all, pump 110, PFD 38, the rest 64; CI 2571 s on 8 cores with the pump extracted |
+| RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased extracted cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.1 / 58.8 / 53.8° at tt / ss / ff with every leaf but the filter extracted (README's run) |
+| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in the schematic (pump 110, PFD 38, the rest 64); with four leaves drawn CI's time is set by the extracted instances, not the schematic's count (B-7) |
 
 ## Review of the landing that built the specification
 
@@ -66,10 +66,10 @@ design as built, and each that held for the plan is entered here in short.
 | B-1 | the divider is not self-starting | the logic bench clears and doubles the token while locked | open: with the lock output (architecture, step 7) |
 | B-2 | the spur figure omits the pump's current shape | `spur` driven by the pump's current over one locked cycle | open: architecture, step 7 |
 | B-3 | the loop margin is below 50° at every code but 4 | `loop` prints the worst margin over the codes and ratios | open: R1 follows the code with the filter's redesign (architecture, step 6) |
-| B-4 | project files spoke of sessions, helpers, issues and a lead | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md quotes the open list of 17faa5b and is regenerated with the filter (step 6) |
-| B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (tt run on the tree before bdc3acd: lock 1.83 µs, 97,741 points) |
+| B-4 | project files spoke of sessions and people rather than runs | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md quotes the open list of 17faa5b and is regenerated with the filter (step 6) |
+| B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (in the README's run the same bench gave 1.89 / 2.09 / 1.51 µs) |
 | B-6 | the schematics carried no estimated wire loads | netlists | fixed: cp, vco, pfd and bias drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
-| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | RESULT_B7 |
+| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | open: not cut. Shorter lock records (2.8 µs, 2.5 µs at N = 5, a 100 ps step), a 20-point `cp` staircase without its leakage copy and five `pfd_cp` offsets over two cycles saved about a fifth of the old work, and the drawn VCO core, PFD and bias took it back (a lock run simulates 338 MOSFET instances against the schematic's 212). `bash .ci/run` on a clean clone of a68cc91: 3183 s, 14,478 CPU-seconds on six cores (`taskset -c 2-7`); on bdc3acd pinned to two cores (`taskset -c 0,1`, six-core runs of bdc3acd and a68cc91 beside it for 104 of its 126 minutes): 7575 s, 13,941 CPU-seconds, over the 80-minute budget and CI's 120-minute stop. The leaves' configurations run beside heipl.toml and `.ci/run` prints its CPU time (design notes, "CI time with the leaves drawn") |
 | B-8 | file heads and comment weight | reading | in part: v2i, ring, vco, buf, bias and lpf open with a banner and group labels, one reason a device; the benches' Python and the datasheet generator by section are step 7 |
 | B-9 | the layout picture could not be read | reading | fixed: docs/cp-, vco-, pfd- and bias-layout.png, 1200 px on the drawing's long side, port names in columns beside it (`make layout-plot`) |
 | B-10 | `make layout` stopped at the GDS | a run of `make layout` | fixed: it draws every leaf, then `signoff run signoff/NAME.toml --only drc,lvs,pex` on each, printing each check and verdict (on bdc3acd: drc, lvs and pex pass for cp, vco, pfd and bias) |

@@ -3,8 +3,9 @@
 The deck wires circuits/heipl.spice (every analog block as transistors, the divider through d_cosim
 and Verilator) to a reference clock, the bench's 10 uA bias, a supply and a 200 fF load on clk_out.
 `en` rises mid reference period, 30 ns in; before that the loop filter holds vctrl at 0 and the PFD
-and the divider are in reset. After a 4 us transient the lock detector reads the rising threshold
-crossings (vdd/2) of ref, fb and clk_out, and the bench prints:
+and the divider are in reset. After a 2.8 us transient (and half a reference period more, edges())
+the lock detector reads the rising threshold crossings (vdd/2) of ref, fb and clk_out, and the bench
+prints:
 
     lock_time_us    enable to lock, by the architecture's definition (heipl.lockdetect)
     acquisition_us  enable to the first cycle with the output frequency within 0.5 %

@@ -6,7 +6,7 @@ it writes: the rising edges of ref, fb and clk (exact times), a trace of vctrl a
 frequency, and, for the spur, the ring's phase.
 
 lock() runs the same start as the transistor lock bench (en at 30 ns, mid reference period, vctrl
-discharged, 4 us) and applies the same lock detector (heipl.lockdetect) to the model's edges.
+discharged, the bench's record) and applies the same lock detector (heipl.lockdetect) to the model's edges.
 """
 from __future__ import annotations
 

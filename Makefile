@@ -19,7 +19,6 @@ BUILD   := build
 # the small configurations that run beside heipl.toml (lpf's leaf is not drawn yet)
 LEAVES  := cp vco pfd bias
 SMALL   := $(LEAVES) lpf
-GDS     := $(LEAVES:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all deps tables divider gds layout lock spur test pytest signoff clean
 

@@ -6,14 +6,15 @@
 Four plain ngspice decks, written into the run folder and run there (after the first, the other
 three two at a time):
 
-  kvco.sp  the vco leaf (v2i, ring, buf) into 200 fF, one copy a control voltage (vdd/2 - 0.4
-           ... vdd/2 + 0.4 in 0.1 V steps, clipped to 0.3 ... vdd - 0.3), one transient; the
-           frequency of each copy from the rising vdd/2 crossings of clk_out between 30 and 70 ns.
-           V_lock is where a quadratic through the four points around 300 MHz crosses it (the
-           coarse point).
+  kvco.sp  the vco leaf (v2i, ring, buf) into 200 fF, one copy a control voltage (vdd/2 - 0.2
+           ... vdd/2 + 0.2 in 0.1 V steps, clipped to 0.3 ... vdd - 0.3), one transient; each
+           copy enabled from the operating point with its ring's node held low there (.ic), as in
+           benches/vco.sp; the frequency of each copy from the rising vdd/2 crossings of clk_out
+           between 10 and 34 ns. V_lock is where a quadratic through the four points around
+           300 MHz crosses it (the coarse point).
   kvco_fine.sp  the same at the coarse V_lock -30, -10, +10, +30 mV: V_lock and Kvco (its slope)
            from a quadratic through these four; each copy near lock must have settled (its
-           frequency over 30-50 ns and 50-70 ns within 0.5 %).
+           frequency over 10-22 ns and 22-34 ns within 0.5 %).
   ac.sp    an AC run at vctrl held at the coarse V_lock (a 1 GH inductor from a source: open
            above a few Hz), with `lpf` (en high), the idle biased `cp` (en high, code 4,
            up = dn = 0, opa_out joined to pgate, an ideal 10 uA sink on ib_cp) and `vco` (en high,
@@ -51,7 +52,10 @@ F_LOCK = 300e6          # output frequency at lock
 N_DIV = 6               # divide ratio of the main case
 T_REF = 20e-9           # 50 MHz reference
 CELLS = ["vco", "cp", "lpf"]
-T_MEAS = (30e-9, 70e-9)  # window of the frequency count in kvco.sp
+T_MEAS = (30e-9, 70e-9)  # window of the frequency count in the datasheet's tuning sweep
+T_KVCO = (10e-9, 34e-9)  # window of the frequency count in kvco.sp: each copy enabled from the
+                         # start, its ring held low at the operating point, settled from the
+                         # third rising edge (as in benches/vco.sp)
 
 
 class LoopError(RuntimeError):
@@ -179,23 +183,28 @@ def _head(title: str, header: Path, netlist: Path) -> str:
 
 
 def control_voltages(vdd: float) -> list[float]:
-    """vdd/2 - 0.4 ... vdd/2 + 0.4 in 0.1 V steps, within 0.3 ... vdd - 0.3."""
-    vs = [round(vdd / 2 + 0.1 * k, 4) for k in range(-4, 5)]
+    """vdd/2 - 0.2 ... vdd/2 + 0.2 in 0.1 V steps, within 0.3 ... vdd - 0.3: the lock point lies
+    within 0.1 V of vdd/2 at every corner (0.87 V tt, 0.90 V ss, 0.94 V ff in the CI run of
+    a68cc91), and a curve that does not cross 300 MHz there stops the bench (lock_point)."""
+    vs = [round(vdd / 2 + 0.1 * k, 4) for k in range(-2, 3)]
     return [v for v in vs if 0.3 - 1e-9 <= v <= vdd - 0.3 + 1e-9]
 
 
 def deck_kvco(header: Path, netlist: Path, vdd: float, vs: list[float]) -> str:
+    """vco copies at the control voltages vs, each enabled from the start (its V2I at its settled
+    bias) and its ring held low at the operating point (.ic), read over T_KVCO."""
     lines = [_head("HEIPL loop bench: Kvco and V_lock (vco copies)", header, netlist),
              f"vsup vdd 0 {vdd}",
-             f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})"]
+             f"ven en 0 {vdd}"]
     for k, v in enumerate(vs):
         lines += [f"vc{k} c{k} 0 {v}",
                   f"xo{k} c{k} ib{k} en k{k} vdd 0 vco",
                   f"ib{k} ib{k} 0 10u",
-                  f"cl{k} k{k} 0 200f"]
+                  f"cl{k} k{k} 0 200f",
+                  f".ic v(xo{k}.ring)=0"]
     vecs = " ".join(f"v(k{k})" for k in range(len(vs)))
     lines += [".control", "set num_threads=1", "set filetype=binary",
-              f"save {vecs}", f"tran 10p {T_MEAS[1] + 1e-9:.4e} 0 20p",
+              f"save {vecs}", f"tran 10p {T_KVCO[1] + 1e-9:.4e} 0 20p",
               f"write kvco.raw {vecs}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -280,11 +289,11 @@ def measure_kvco(raw: Path, vs: list[float], vdd: float, near: float = 0.15
     have settled: its frequency over the two halves of the window agrees within 0.5 %."""
     d = spiceraw.read(raw)
     t = d["time"]
-    mid = (T_MEAS[0] + T_MEAS[1]) / 2
+    mid = (T_KVCO[0] + T_KVCO[1]) / 2
     freqs, halves = [], []
     for k, v in enumerate(vs):
         e = rising_edges(t, d[f"v(k{k})"], vdd / 2)
-        e = e[(e >= T_MEAS[0]) & (e <= T_MEAS[1])]
+        e = e[(e >= T_KVCO[0]) & (e <= T_KVCO[1])]
         if e.size < 3:
             raise LoopError(f"kvco: copy at {v} V has {e.size} edges in the window")
         freqs.append((e.size - 1) / (e[-1] - e[0]))

@@ -25,9 +25,10 @@ until its redesign draws it.
 
 ## Results
 
-Made by one run of `bash .ci/run` on a clean clone of commit a68cc91 (2026-12-20, pinned to six of
-the machine's eight cores with `taskset -c 2-7` while a two-core run took the other two; 3183 s in
-all, 14,478 CPU-seconds; pytest 49 passed), from spec/table.md and spec/values.csv of that run;
+Made by one run of `bash .ci/run` on a clean clone of commit 53efd4d (2026-12-21, pinned to two of
+the machine's eight cores with `taskset -c 0,1`; 3739 s in all, 7,188 CPU-seconds; pytest 49
+passed), from spec/table.md and spec/values.csv of that run; a run of the same commit on four cores
+(`taskset -c 4-7`) beside it wrote the same values.csv (2482 s, 7,582 CPU-seconds);
 rows in the limits' order, worst value over corners and temperatures and where. Four of the five
 leaves are drawn: the PFD, the pump, the VCO core and the bias, each signed off alone by its own
 configuration (DRC, LVS, extraction and its row) and simulated extracted in every bench of
@@ -52,7 +53,7 @@ pump (cp:lvs) and a ring stage's load capacitor left out of the drawn VCO (vco:l
 | opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 60.0° (tt 68.6, ss 75.6) | ff_1v98_125 | met (extracted) |
 | follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° (tt 86.5, ss 87.3) | ff_1v98_125 | met (extracted) |
 | loop_phase_margin | ≥ 50° | 53.8° (tt 56.1, ss 58.8) | ff_1v98_125 | met (four leaves extracted) |
-| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −83.1 dBc (tt −94.3, ss −83.6) | ff_1v98_125 | met (model, four leaves extracted) |
+| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −83.1 dBc (tt −94.3, ss −83.7) | ff_1v98_125 | met (model, four leaves extracted) |
 | power, locked, tt | ≤ 4.5 mW | 1.386 mW | tt_1v80_27 | met (four leaves extracted) |
 | model_agreement, lock time | ≤ 20 % | 7.95 % (tt 4.23, ss 1.91) | ff_1v98_125 | met (model against transistors) |
 | divider_bench (Verilator, 4000 periods) | 0 failures | 0 | — | met (RTL) |
@@ -60,7 +61,7 @@ pump (cp:lvs) and a ring stage's load capacitor left out of the drawn VCO (vco:l
 | divider_routing (ORFS sky130hd) | 0 violations | 0 | — | met (flow) |
 | divider_setup, worse of 330 and 500 MHz | ≥ 0 ns | +0.172 ns (330 MHz: +1.128) | 500 MHz, ss_n40C_1v60 | met (flow, 5 % derate) |
 | divider_hold | ≥ 0 ns | +0.064 ns | ff_n40C_1v95 | met (flow, 5 % derate) |
-| static_phase_offset (stretch) | ±30 ps | +36.5 ps (tt +14.8, ss −35.2) | ff_1v98_125 | **unmet at ss and ff** (open) |
+| static_phase_offset (stretch) | ±30 ps | +36.4 ps (tt +14.4, ss −30.6) | ff_1v98_125 | **unmet at ss and ff** (open) |
 | lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.908 µs | tt_1v80_27 | met (four leaves extracted) |
 | vco_ceiling (project's row), f at VDD | ≤ 500 MHz | 473.4 MHz | ff_1v98_125, −40 °C | met (vco extracted) |
 | pfd_cp_gain (project's row) | 36–44 µA | 42.61 µA (ss 42.49, ff 42.56) | tt_1v80_27 | met (pump and PFD extracted) |
@@ -77,12 +78,14 @@ acquisition_us 0.79 / 1.45 / 1.13 µs and match_us 1.63 / 1.41 / 1.53 µs at tt 
 over the run's last 16 reference cycles, locked, and holds the analog blocks and the bench's 10 µA
 bias only (d_cosim draws none). The schematic has 212 MOSFETs; the simulated netlist of a lock run
 has 338 MOSFET instances, since each finger of a drawn device is its own (pump 181, VCO core 89,
-PFD 52, bias 12 with its dummies, filter 4). A run of `bash .ci/run` pinned to two cores (`taskset
--c 0,1`) on a clean clone of bdc3acd (the same circuits with a 3.0 µs lock record; six-core runs
-of bdc3acd and a68cc91 beside it for 104 of its 126 minutes) took 7575 s (126 minutes; 13,941
-CPU-seconds; red, for the lock-record fault that a68cc91 mends): over the 80-minute budget and
-CI's 120-minute stop. CI's CPU time has grown, not fallen by the third that the plan asks (review
-B-7, open: docs/design-notes.md, "CI time with the leaves drawn").
+PFD 52, bias 12 with its dummies, filter 4). CI's time (review B-7): the two-core run above took 62
+minutes (the plan's budget 80; CI stops at 120), with the four-core run beside it for 41 of them;
+the four-core run took 41 minutes (budget 45 on eight cores). Before the cut, a68cc91 took 3183 s
+and 14,478 CPU-seconds on six cores, and bdc3acd 126 minutes pinned to two. What cut it: KLU for
+every simulation of an extracted leaf (the leaves' coupling capacitors had filled Sparse 1.3's
+matrix; the same figures in about a third less time), the model's Kvco decks with fewer and
+shorter copies, and one VCO copy for the drawn core's own row (docs/design-notes.md, "CI time with
+the leaves drawn").
 
 ### The drawn leaves
 
@@ -159,8 +162,8 @@ parameters at that corner, then prints the simulated time every 0.25 µs as the 
 then signoff's rows at that corner, lock_time_us, acquisition_us, match_us (when the pump's matching
 loop holds its replica node within 10 mV of vctrl), spo_ps, power_mw, the model's lock time and its
 error, and the transient's time points, and ends with one line that says whether the lock meets the
-specification's 3 µs (exit 0 when it does). The judged record is 2.8 µs. In the CI run above, one
-lock run took 40–41 (the model's parameters about 6 of them, the 2.8 µs transient 34–35) minutes of wall time beside the rest of the run.
+specification's 3 µs (exit 0 when it does). The judged record is 2.8 µs. In the two-core CI run
+above, one lock run took 17–27 minutes of wall time (the model's parameters about 2–3 of them).
 Other targets: `make layout` (every leaf drawn, then signoff's DRC, LVS and extraction on each,
 with each check's verdict), `make layout-plot` (docs/NAME-layout.png), `make spur CORNER=C` (the
 spur bench in `signoff sim`, extracted leaves), `make model` (the model's Verilator build), `make

@@ -581,16 +581,66 @@ working tree after 65db6bb, `/usr/bin/time ngspice -b lock.sp`):
   offset is steeper near zero than over ±300 ps, so the span was kept.
 - **The small configurations** (cp, vco, pfd, bias, lpf) run beside heipl.toml (`make signoff`),
   not after it.
-- **What it came to: no cut.** `.ci/run` on a clean clone of bdc3acd took 3018 s and 12,655
-  CPU-seconds on six cores (`taskset -c 2-7`, a two-core run beside it), on a68cc91 3183 s and
-  14,478 CPU-seconds, against about 12,000 CPU-seconds before the leaves were drawn (the review's
-  estimate for 65db6bb). The shorter records and decks saved about a fifth of the old work, and
-  the drawn VCO core, PFD and bias took it back: a lock run now simulates 338 MOSFET instances
-  (pump 181, VCO core 89, PFD 52, bias 12, filter 4) where the schematic has 212, and the model's
-  Kvco decks run nine extracted VCO cores. One lock run took 40–41 minutes of wall time in the
-  a68cc91 run (6 of them the model's parameters). Pinned to two cores: see the README. Open
-  (review B-7): the levers left are the instances (fewer fingers and dummies where matching allows;
-  the pump's 181), the model's parameter decks, and fewer lock records.
+- **What the drawing first came to: no cut.** `.ci/run` on a clean clone of bdc3acd took 3018 s
+  and 12,655 CPU-seconds on six cores (`taskset -c 2-7`, a two-core run beside it), on a68cc91
+  3183 s and 14,478 CPU-seconds, against about 12,000 CPU-seconds before the leaves were drawn (the
+  review's estimate for 65db6bb). The shorter records and decks saved about a fifth of the old
+  work, and the drawn VCO core, PFD and bias took it back: a lock run simulates 338 MOSFET
+  instances (pump 181, VCO core 89, PFD 52, bias 12, filter 4) where the schematic has 212, and the
+  model's Kvco decks ran nine extracted VCO cores. One lock run took 40–41 minutes of wall time in
+  the a68cc91 run (6 of them the model's parameters); pinned to two cores, bdc3acd took 126 minutes.
+
+### Where the extracted pump's cost goes, and the cut
+
+Measured on the first 0.3 µs of the tt lock deck, every leaf but the filter extracted (a deck of
+`signoff sim` on a copy of heipl.toml at 09cdf58 with a 0.6 µs record, then
+`ngspice -b` with `rusage all`, one core each; netlist variants edited by hand in a scratch
+folder, for the measurement only):
+
+| variant | time points | analysis | matrix load | matrix factor | equations |
+|---|---|---|---|---|---|
+| as signed off (Sparse 1.3) | 5,122 | 40–45 s | 26–30 s | 8.5–9.3 s | 1,922 |
+| the pump's 1,273 coupling capacitors left out | 5,191 | 36.6 s | 26.8 s | 5.0 s | 1,922 |
+| the pump's parallel fingers merged into `m` | 5,120 | 35.7 s | 22.4 s | 7.9 s | 1,582 |
+| the 24 shorted dummies left out | 5,127 | 42.6 s | 27.5 s | 8.8 s | 1,802 |
+| as signed off, `.options klu` | 5,125 | 33.6–36.5 s | 23–25 s | 5.6–5.8 s | 1,922 |
+| the pump's schematic, the other leaves extracted | 5,158 | 25.1 s | 18.0 s | 3.6 s | 1,503 |
+
+- **The coupling capacitors cost in the factoring, not in the load:** they join nets that the
+  devices leave apart, and Sparse 1.3's ordering fills the matrix (factor time 9.3 → 5.0 s without
+  them). KLU orders it better: 16–20 % less time for the same time points, and the same figures.
+  This reverses the tool notes' measurement on the 212-MOSFET schematic (no faster there).
+  Kept: `options = "klu"` in heipl.toml, cp.toml, pfd.toml and vco.toml.
+- **The same figures with KLU, but for the static phase offset:** lock 1.89 / 2.09 / 1.51 µs at
+  tt / ss / ff, acquisition, match_lag and power 1.386 mW as in the CI run of a68cc91 to the printed
+  digits, model agreement 4.23 / 1.91 / 7.95 % (`signoff sim` of lock on a copy of heipl.toml with
+  KLU, 53efd4d's tree). spo moved from +14.8 / −35.2 / +36.5 to +14.35 / −30.57 / +36.44 ps: the
+  fb edges carry the few picoseconds by which d_cosim's edges move where ngspice rejects a step
+  (tool notes), and another solver rejects other steps. pfd_cp at
+  tt gain 42.608 µA, offset +0.32 ps with and without it, in 161 s against 261 s; cp at tt with its
+  30 samples in 363 s against 461 s, the same rows. The full lock runs took 14.3–15.0 minutes each
+  (ngspice 11.3–11.7 minutes to 2.5 µs), three side by side with four other runs, against 36
+  minutes in the a68cc91 CI run: most of the rest of the difference was that run's load.
+- **Merged fingers and fewer dummies are not open to the layout:** Magic extracts each finger as
+  its own device, and the pump's units are one finger each by design (per-bit groups of separate
+  units, the tool notes' mismatch rule). Not pursued.
+- **The model's Kvco decks:** the coarse deck ran nine extracted VCO cores over 71 ns, with en
+  rising at 1 ns, read over 30–70 ns. Now each copy starts enabled from the operating point with
+  its ring's node held low (as benches/vco.sp does), is read over 10–34 ns, and the coarse deck
+  holds five copies (vdd/2 − 0.2 … + 0.2 V: the lock point lies within 0.1 V of vdd/2 at every
+  corner). The fine deck keeps its four. The loop bench at tt: PM 56.12° against 56.11°, Kvco
+  346.5 against 347.1 MHz/V, V_lock 0.8695 V unchanged; the model's parameters take about 1.5
+  minutes a run instead of 5–6.
+- **The drawn core's own row** (vco.toml, vco_high_end) reads one copy, benches/vco_high.sp, at
+  VDD − 0.5 V: 350.64 MHz at ss, −40 °C, as the seven-copy deck in heipl.toml reads it; nine runs
+  in about 30 s.
+- **What it came to:** `bash .ci/run` on a clean clone of 53efd4d pinned to two cores (`taskset -c
+  0,1`, HOME empty, CI=true) took 3739 s (62 minutes) and 7,188 CPU-seconds, green; the same commit
+  on four cores (`taskset -c 4-7`) beside it took 2482 s (41 minutes) and 7,582 CPU-seconds and
+  wrote the same values.csv. On two cores the lock runs took 25–27 minutes each (two side by side
+  with the leaves' configurations), 17 minutes for ff, 12 for lock_n5; signoff starts lock_n5 after
+  the other rows' benches, so it and the faults are the run's tail. About half the CPU time of the
+  a68cc91 run, with the same circuits and figures.
 
 ## The bias drawn (layout/bias.py, benches/bias.sp)
 

@@ -128,7 +128,10 @@ XCLDB dnb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * up:   enable pfet_01v8 W=16/unit L=0.35 (drop ~8 mV; L=0.35 leaks little when off at ff, 125 C)
 *       fixed source pfet_01v8_lvt W=94/unit L=8 (0.904 of the diode) || trim pfet_01v8_lvt W=3/unit L=4 on pgu
 *       cascode pfet_01v8_lvt W=6/unit L=0.5 on vcpu; switched node pu (~18 fF at group 2, estimated)
-*       switches: transmission gates pfet_01v8_lvt 0.8/unit L=0.35 || nfet_01v8_lvt 0.42/unit, L=0.15, to vctrl (up) or dmp
+*       switches: transmission gates pfet_01v8_lvt 0.8/unit L=0.35 || nfet_01v8_lvt 0.42/unit, L=0.5, to vctrl (up) or dmp
+*       (the nfets at L=0.5, not 0.15: at ff they cut the up pulse's charge by ~70 ps of its width against
+*       ~4 ps at ss, where the dn side is nfet-only; the zero-offset net charge flipped sign from ss to ff;
+*       design notes, "Static phase offset")
 * down: enable nfet_01v8 W=3/unit L=0.25; source nfet_01v8 W=16/unit L=8 on vbn; cascode nfet_01v8 W=2/unit
 *       L=0.5 on vcnu; switched node pn; switches nfet_01v8_lvt W=0.6/unit L=0.15 to vctrl (dn) or dmp (one
 *       device covers the window: at high vctrl it runs saturated and pn settles ~0.35 V lower, where the
@@ -139,9 +142,9 @@ XPF0 au0 vbp su0 vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 ad=27.26 as=27.26 pd=1
 XPT0 au0 pgu su0 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPC0 pu0 vcpu au0 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPOP0 vctrl upb pu0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPON0 vctrl up pu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON0 vctrl up pu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDP0 dmp up pu0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPDN0 dmp upb pu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDN0 dmp upb pu0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNE0 sd0 g0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNS0 bd0 vbn sd0 vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNC0 pn0 vcnu bd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -153,9 +156,9 @@ XPF1 au1 vbp su1 vdd sky130_fd_pr__pfet_01v8_lvt w=188 l=8 nf=2 ad=40.89 as=40.8
 XPT1 au1 pgu su1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 XPC1 pu1 vcpu au1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
 XPOP1 vctrl upb pu1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 nf=2 ad=0.348 as=0.348 pd=3.27 ps=3.27
-XPON1 vctrl up pu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13
+XPON1 vctrl up pu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13
 XPDP1 dmp up pu1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 nf=2 ad=0.348 as=0.348 pd=3.27 ps=3.27
-XPDN1 dmp upb pu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13
+XPDN1 dmp upb pu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 nf=2 ad=0.1827 as=0.1827 pd=2.13 ps=2.13
 XNE1 sd1 g1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 XNS1 bd1 vbn sd1 vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=6.96 as=6.96 pd=48.87 ps=48.87
 XNC1 pn1 vcnu bd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
@@ -167,9 +170,9 @@ XPF2 au2 vbp su2 vdd sky130_fd_pr__pfet_01v8_lvt w=376 l=8 nf=4 ad=68.15 as=68.1
 XPT2 au2 pgu su2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45
 XPC2 pu2 vcpu au2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45
 XPOP2 vctrl upb pu2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=4 ad=0.58 as=0.58 pd=5.45 ps=5.45
-XPON2 vctrl up pu2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55
+XPON2 vctrl up pu2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55
 XPDP2 dmp up pu2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=4 ad=0.58 as=0.58 pd=5.45 ps=5.45
-XPDN2 dmp upb pu2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55
+XPDN2 dmp upb pu2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 nf=4 ad=0.3045 as=0.3045 pd=3.55 ps=3.55
 XNE2 sd2 g2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45
 XNS2 bd2 vbn sd2 vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=4 ad=11.6 as=11.6 pd=81.45 ps=81.45
 XNC2 pn2 vcnu bd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
@@ -181,9 +184,9 @@ XPF3 au3 vbp su3 vdd sky130_fd_pr__pfet_01v8_lvt w=94 l=8 ad=27.26 as=27.26 pd=1
 XPT3 au3 pgu su3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPC3 pu3 vcpu au3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPOP3 vctrl upb pu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPON3 vctrl up pu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON3 vctrl up pu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDP3 dmp up pu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPDN3 dmp upb pu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDN3 dmp upb pu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNE3 sd3 g3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNS3 bd3 vbn sd3 vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNC3 pn3 vcnu bd3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

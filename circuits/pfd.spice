@@ -57,6 +57,8 @@ xi_p r y vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 
 * PFD/pump gain rose to 55-61 uA at tt and ss (pfd_cp, extracted pump; design notes, "Layout")
 xo_n o yt vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xo_p o yt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob_n ob r vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* xob_n 2.5, not 3.5: ob falls later and crosses its line higher, which evens the pump's dead zones on
+* its two sides (zero-offset charge at ss, design notes, "Static phase offset")
+xob_n ob r vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xob_p ob r vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends pfd_half

@@ -25,17 +25,17 @@ until its redesign draws it.
 
 ## Results
 
-Made by one run of `bash .ci/run` on a clean clone of commit 53efd4d (2026-12-21, pinned to two of
-the machine's eight cores with `taskset -c 0,1`; 3739 s in all, 7,188 CPU-seconds; pytest 49
+Made by one run of `bash .ci/run` on a clean clone of commit c18a508 (2026-12-21, pinned to two of
+the machine's eight cores with `taskset -c 0,1`; 3344 s in all, 6,447 CPU-seconds; pytest 49
 passed), from spec/table.md and spec/values.csv of that run; a run of the same commit on four cores
-(`taskset -c 4-7`) beside it wrote the same values.csv (2482 s, 7,582 CPU-seconds);
+(`taskset -c 4-7`) beside it wrote the same values.csv and leaf figures (2137 s, 6,816 CPU-seconds);
 rows in the limits' order, worst value over corners and temperatures and where. Four of the five
 leaves are drawn: the PFD, the pump, the VCO core and the bias, each signed off alone by its own
 configuration (DRC, LVS, extraction and its row) and simulated extracted in every bench of
 signoff/heipl.toml; the loop filter is a schematic until its redesign (architecture, step 6), so
 signoff calls every row whose bench holds it "met on the schematic". **Every binding row of the
-specification is met at every corner with the four leaves extracted**; the stretch row
-static_phase_offset is out at ss and ff (open, below). signoff/cp.toml, vco.toml and bias.toml end
+specification is met at every corner with the four leaves extracted**, and so are the two stretch
+rows (static phase offset and the lock at N = 5). signoff/cp.toml, vco.toml and bias.toml end
 in **SIGNOFF PASS**; pfd.toml (pfd_reset), lpf.toml (no layout yet) and heipl.toml (match_settling)
 end in SIGNOFF OPEN, each failure on signoff/pending with its reason, which is not a sign-off. All
 five planted faults were caught: the op-amp's inputs swapped (cp_mismatch), C2 five times too large
@@ -44,43 +44,43 @@ pump (cp:lvs) and a ring stage's load capacitor left out of the drawn VCO (vco:l
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| lock_time (N = 6, 50 MHz) | ≤ 3 µs | 2.09 µs (tt 1.89, ff 1.51) | ss_1v62_m40 | met (four leaves extracted, filter schematic) |
-| lock_time_typical | ≤ 3 µs | 1.89 µs | tt_1v80_27 | met (four leaves extracted) |
+| lock_time (N = 6, 50 MHz) | ≤ 3 µs | 2.09 µs (tt 1.87, ff 1.49) | ss_1v62_m40 | met (four leaves extracted, filter schematic) |
+| lock_time_typical | ≤ 3 µs | 1.87 µs | tt_1v80_27 | met (four leaves extracted) |
 | vco_low_end, f at 0.5 V | ≤ 270 MHz | 150.4 MHz | ff_1v98_125, 125 °C | met (vco extracted) |
 | vco_high_end, f at VDD − 0.5 V | ≥ 330 MHz | 350.6 MHz | ss_1v62_m40, −40 °C | met (vco extracted; also vco.toml, the core alone) |
-| cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.390 % (tt 0.246, ss 0.350) | ff_1v98_125 | met (extracted) |
-| cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 1.195 % | tt_1v80_27, sample 4 | met (extracted) |
+| cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.360 % (tt 0.228, ss 0.321) | ff_1v98_125 | met (extracted) |
+| cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 1.031 % | tt_1v80_27, sample 4 | met (extracted) |
 | opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 60.0° (tt 68.6, ss 75.6) | ff_1v98_125 | met (extracted) |
-| follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° (tt 86.5, ss 87.3) | ff_1v98_125 | met (extracted) |
+| follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° (tt 86.5, ss 87.2) | ff_1v98_125 | met (extracted) |
 | loop_phase_margin | ≥ 50° | 53.8° (tt 56.1, ss 58.8) | ff_1v98_125 | met (four leaves extracted) |
-| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −83.1 dBc (tt −94.3, ss −83.7) | ff_1v98_125 | met (model, four leaves extracted) |
+| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −90.6 dBc (tt −96.5, ff −91.0) | ss_1v62_m40 | met (model, four leaves extracted) |
 | power, locked, tt | ≤ 4.5 mW | 1.386 mW | tt_1v80_27 | met (four leaves extracted) |
-| model_agreement, lock time | ≤ 20 % | 7.95 % (tt 4.23, ss 1.91) | ff_1v98_125 | met (model against transistors) |
+| model_agreement, lock time | ≤ 20 % | 12.1 % (tt 3.21, ss 2.87) | ff_1v98_125 | met (model against transistors) |
 | divider_bench (Verilator, 4000 periods) | 0 failures | 0 | — | met (RTL) |
 | divider_reset (Icarus, clock held through reset) | 0 unknown | 0 | — | met (RTL) |
 | divider_routing (ORFS sky130hd) | 0 violations | 0 | — | met (flow) |
 | divider_setup, worse of 330 and 500 MHz | ≥ 0 ns | +0.172 ns (330 MHz: +1.128) | 500 MHz, ss_n40C_1v60 | met (flow, 5 % derate) |
 | divider_hold | ≥ 0 ns | +0.064 ns | ff_n40C_1v95 | met (flow, 5 % derate) |
-| static_phase_offset (stretch) | ±30 ps | +36.4 ps (tt +14.4, ss −30.6) | ff_1v98_125 | **unmet at ss and ff** (open) |
-| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.908 µs | tt_1v80_27 | met (four leaves extracted) |
+| static_phase_offset (stretch) | ±30 ps | +20.6 ps (tt +13.3, ss −9.3) | ff_1v98_125 | met (four leaves extracted) |
+| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.892 µs | tt_1v80_27 | met (four leaves extracted) |
 | vco_ceiling (project's row), f at VDD | ≤ 500 MHz | 473.4 MHz | ff_1v98_125, −40 °C | met (vco extracted) |
-| pfd_cp_gain (project's row) | 36–44 µA | 42.61 µA (ss 42.49, ff 42.56) | tt_1v80_27 | met (pump and PFD extracted) |
-| pfd_cp_offset (project's row) | ±30 ps | +28.2 ps (tt +0.3, ss −28.0) | ff_1v98_125 | met (pump and PFD extracted) |
-| match_settling (project's row) | ≤ 0.3 µs | 0.844 µs (ss −0.041, ff 0.400) | tt_1v80_27 | unmet at tt and ff (open) |
-| pfd_reset (project's row; pfd.toml) | 120–200 ps | 507 ps (tt 349, ff 292) | ss_1v62_m40 | unmet (open) |
+| pfd_cp_gain (project's row) | 36–44 µA | 43.85 µA (ss 43.63, ff 43.45) | tt_1v80_27 | met (pump and PFD extracted) |
+| pfd_cp_offset (project's row) | ±30 ps | −8.7 ps (tt −0.6, ff +7.8) | ss_1v62_m40 | met (pump and PFD extracted) |
+| match_settling (project's row) | ≤ 0.3 µs | 0.420 µs (tt 0.359, ss −0.081) | ff_1v98_125 | unmet at tt and ff (open) |
+| pfd_reset (project's row; pfd.toml) | 120–200 ps | 497 ps (tt 341, ff 286) | ss_1v62_m40 | unmet (open) |
 | bias_match (project's row; bias.toml) | ≤ 2 % | 0.880 % (tt 0.740, ff 0.694) | ss_1v62_m40 | met (extracted) |
 | lpf_discharge (project's row; lpf.toml) | ≤ 2 µs | 0.923 µs (tt 0.883, ss 0.880) | ff_1v98_125 | met on the schematic (not drawn yet: open) |
 
-Same run: model_lock_time_us 1.81 / 2.13 / 1.63 µs against 1.89 / 2.09 / 1.51 µs on transistors;
-acquisition_us 0.79 / 1.45 / 1.13 µs and match_us 1.63 / 1.41 / 1.53 µs at tt / ss / ff; 84k / 82k /
+Same run: model_lock_time_us 1.81 / 2.15 / 1.67 µs against 1.87 / 2.09 / 1.49 µs on transistors;
+acquisition_us 1.27 / 1.45 / 1.13 µs and match_us 1.63 / 1.37 / 1.55 µs at tt / ss / ff; 84k / 82k /
 87k time points a lock run over its 2.8 µs record (76k at N = 5 over 2.5 µs); the divider's power
 0.298 mW at 300 MHz (its flow, typical Liberty) beside the analog 1.386 mW. power_mw is averaged
 over the run's last 16 reference cycles, locked, and holds the analog blocks and the bench's 10 µA
 bias only (d_cosim draws none). The schematic has 212 MOSFETs; the simulated netlist of a lock run
 has 338 MOSFET instances, since each finger of a drawn device is its own (pump 181, VCO core 89,
-PFD 52, bias 12 with its dummies, filter 4). CI's time (review B-7): the two-core run above took 62
-minutes (the plan's budget 80; CI stops at 120), with the four-core run beside it for 41 of them;
-the four-core run took 41 minutes (budget 45 on eight cores). Before the cut, a68cc91 took 3183 s
+PFD 52, bias 12 with its dummies, filter 4). CI's time (review B-7): the two-core run above took 56
+minutes (the plan's budget 80; CI stops at 120), with the four-core run beside it for 36 of them;
+the four-core run took 36 minutes (budget 45 on eight cores). Before the cut, a68cc91 took 3183 s
 and 14,478 CPU-seconds on six cores, and bdc3acd 126 minutes pinned to two. What cut it: KLU for
 every simulation of an extracted leaf (the leaves' coupling capacitors had filled Sparse 1.3's
 matrix; the same figures in about a third less time), the model's Kvco decks with fewer and
@@ -91,14 +91,14 @@ the leaves drawn").
 
 | leaf | drawn by | size | area | wiring capacitance | its own row (signoff/NAME.toml) |
 |---|---|---|---|---|---|
-| cp (pump, op-amp, follower) | layout/cp.py | 152.6 × 376.6 µm | 57,465 µm² | 4,624 fF | cp_mismatch 0.390 % (≤ 3 %): PASS |
+| cp (pump, op-amp, follower) | layout/cp.py | 158.2 × 376.6 µm | 59,574 µm² | 4,646 fF | cp_mismatch 0.360 % (≤ 3 %): PASS |
 | vco (V2I, ring, buffer) | layout/vco.py | 48.4 × 121.8 µm | 5,897 µm² | 524 fF | vco_high_end 350.6 MHz (≥ 330): PASS |
-| pfd | layout/pfd.py | 37.8 × 15.0 µm | 568 µm² | 112 fF | pfd_reset 349 / 507 / 292 ps (120–200): open |
+| pfd | layout/pfd.py | 37.8 × 14.9 µm | 562 µm² | 111 fF | pfd_reset 341 / 497 / 286 ps (120–200): open |
 | bias | layout/bias.py | 32.1 × 26.3 µm | 843 µm² | 42 fF | bias_match 0.880 % (≤ 2 %): PASS |
-| **sum of the four** | | | **64,773 µm²** | **5,302 fF** | |
+| **sum of the four** | | | **66,875 µm²** | **5,323 fF** | |
 
 The figures are each configuration's in the same CI run (area_um2, wiring_fF). The four leaves take
-0.065 mm² against the plan's 0.06 mm² for the whole macro: the pump alone takes 0.057 mm², and the
+0.067 mm² against the plan's 0.06 mm² for the whole macro: the pump alone takes 0.060 mm², and the
 VCO core came out at 48 × 122 µm against a 50 × 50 µm estimate (its rows are drawn for short ring
 nodes, not for area); compaction is left until every block is drawn.
 
@@ -163,7 +163,7 @@ then signoff's rows at that corner, lock_time_us, acquisition_us, match_us (when
 loop holds its replica node within 10 mV of vctrl), spo_ps, power_mw, the model's lock time and its
 error, and the transient's time points, and ends with one line that says whether the lock meets the
 specification's 3 µs (exit 0 when it does). The judged record is 2.8 µs. In the two-core CI run
-above, one lock run took 17–27 minutes of wall time (the model's parameters about 2–3 of them).
+above, one lock run took 13–22 minutes of wall time (the model's parameters about 2–3 of them).
 Other targets: `make layout` (every leaf drawn, then signoff's DRC, LVS and extraction on each,
 with each check's verdict), `make layout-plot` (docs/NAME-layout.png), `make spur CORNER=C` (the
 spur bench in `signoff sim`, extracted leaves), `make model` (the model's Verilator build), `make

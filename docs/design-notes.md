@@ -637,10 +637,12 @@ folder, for the measurement only):
 - **What it came to:** `bash .ci/run` on a clean clone of 53efd4d pinned to two cores (`taskset -c
   0,1`, HOME empty, CI=true) took 3739 s (62 minutes) and 7,188 CPU-seconds, green; the same commit
   on four cores (`taskset -c 4-7`) beside it took 2482 s (41 minutes) and 7,582 CPU-seconds and
-  wrote the same values.csv. On two cores the lock runs took 25–27 minutes each (two side by side
-  with the leaves' configurations), 17 minutes for ff, 12 for lock_n5; signoff starts lock_n5 after
-  the other rows' benches, so it and the faults are the run's tail. About half the CPU time of the
-  a68cc91 run, with the same circuits and figures.
+  wrote the same values.csv. With the static-phase-offset repair (c18a508, the same
+  commands): 3344 s (56 minutes) and 6,447 CPU-seconds on two cores, 2137 s (36 minutes) and 6,816
+  CPU-seconds on four, both green, the same values.csv. On two cores the lock runs took 22 minutes
+  each at tt and ss (side by side, with the leaves' configurations beside them), 14 at ff and 13 for
+  lock_n5; signoff starts lock_n5 after the other rows' benches, so it and the faults are the run's
+  tail. About half the CPU time of the a68cc91 run.
 
 ## The bias drawn (layout/bias.py, benches/bias.sp)
 
@@ -770,6 +772,58 @@ Figures from `bash .ci/run` on clean clones of bdc3acd and a68cc91 (six cores ea
   with the pump alone drawn and no wire estimate. Two moves add up: with the 10 fF a line of
   top-level wiring (and the five-offset bench) the PFD's schematic balanced at −29.6 ps at ss, and
   the drawn PFD's longer overlap (507 / 292 ps) took ff from +10.5 to +28.2 ps. The sign flips
-  between ss and ff, so no fixed delay between the up and dn paths can balance both; a shorter
-  overlap is the lever (the low-Vt loop pfets of pfd_reset's attempt B balanced at −2.1 ps at ss),
-  at the cost of pfd_cp_gain. Open; no attempt made yet.
+  between ss and ff, so no fixed delay between the up and dn paths can balance both. The overlap's
+  length turned out not to be the lever either (next section).
+
+## Static phase offset: the pump's up switches (circuits/cp.spice, circuits/pfd.spice)
+
+Runs on the tree of 53efd4d: `signoff sim` of pfd_cp on a copy of heipl.toml whose pfd and cp cells
+are copies of the extracted netlists (the baseline to every printed digit: −28.00 / +28.23 ps at ss
+/ ff), and probe decks of one PFD and pump at zero offset made from that run's header and cells,
+with the pump's switch terminals on vctrl and dmp split off through 0 V sources (each side's
+charge read apart; the probe's q0 within 0.09 fC of the bench's). Edits of the netlist copies were
+experiments only, in a scratch folder.
+
+- **The PFD's timing is matched:** at the pump, up and upb cross (each line equal to its
+  complement) 485.9 ps apart at ss, dn and dnb 485.7 ps; at ff 282.2 and 280.4 ps. The vdd/2
+  skews between the lines have the same sign at both corners (up falls 19.5 / 10.5 ps before dn
+  at ss / ff), so they cannot flip the sign.
+- **The pump turns equal windows into unequal charge.** Charge into vctrl a cycle over the source
+  current gives an effective window: up 462.4 / dn 434.7 ps at ss (+27.7 ps, +1.1 fC), up 226.7 /
+  dn 258.1 ps at ff (−31.4 ps, −1.27 fC). Around each crossing neither path conducts for a while:
+  pn2 dips from 0.67 to 0.445 V at ss (0.956 to 0.814 V at ff), pu2 rises by about 0.1 V.
+- **The up transmission gates' nfets make the flip.** The down side is nfet-only; on the up side
+  each transmission gate's nfet_01v8_lvt (0.42 µm a unit, L = 0.15) reaches only 0.81 V above
+  vctrl at ss with 0.8 V of body bias, but 0.99 V above it at ff with lower thresholds. Without
+  them the up side comes out 32–40 ps longer than the down side at both corners (+1.26 / +1.59 fC
+  at ss / ff); with them it loses about 4 ps at ss and about 72 ps at ff. Longer nfets: L = 0.3 /
+  0.5 / 1.0 gave +0.85 / +0.75 / +0.73 fC at ss and −0.59 / −0.35 / −0.41 fC at ff (probe).
+- **Leakage does not enter:** under 0.003 fC a cycle at either corner.
+- **Attempt 1, the line loads as gates of the other type instead of the MIMs** (eight
+  pfet_01v8_lvt 0.8/0.35 gates on each of dn and dnb, the MIMs out): the up and dn edges within
+  1.2 ps of each other at both corners, but pfd_cp's offset −26.8 / +22.4 ps at ss / ff. Not kept.
+- **Attempt 2, attempt 1 with the up nfets at L = 0.5:** −19.5 / +0.6 / −9.4 ps at ss / ff / tt,
+  gain 42.0–42.9 µA. Not kept alone.
+- **Attempt 3, attempt 2 with the PFD's xob_n (the complement's set edge) at 0.7 of its width:**
+  ob falls later and crosses its line higher, and the dn side's dead zone shrinks: −9.3 / +3.0 /
+  −2.9 ps, gain 42.75 / 43.11 / 43.29 µA; a lock run without the model on the same copies gave a
+  static phase offset of −13.2 / +17.4 / +10.6 ps at ss / ff / tt; the reset pulse 497 / 286 ps at
+  ss / ff (507 / 292 before), the pump's mismatch 0.32 / 0.35 % (0.35 / 0.39). A stronger up/dn
+  set-edge driver in place of the narrower xob_n reached −11.3 / +1.2 ps but lengthened the line
+  pulses by 17–30 ps.
+- **Drawn (c18a508):** the up nfets at L = 0.5 and xob_n 2.5 µm (3.5 before; 2.45 left li.5
+  errors in the drawn PFD's contacts), the MIM padding kept (attempt 1 moved little and would have
+  put 16 more gates on the lines). The pump grows from 152.6 to 158.2 µm (the longer gates in the
+  switch row). On the drawn leaves (`signoff sim signoff/heipl.toml pfd_cp --corner C`): offset
+  −8.69 / −0.57 / +7.80 ps at ss / tt / ff against −28.0 / +0.3 / +28.2 ps, gain 43.63 / 43.85 /
+  43.45 µA (36–44: tt is 0.15 µA from the bound; the longer nfet gates add load to up and upb);
+  pfd_reset 496.7 ps at ss (`signoff run signoff/pfd.toml`), still open.
+- **The lock with it** (`bash .ci/run` on a clean clone of c18a508): static phase offset +13.3 /
+  −9.3 / +20.6 ps at tt / ss / ff (the stretch row met; +14.35 / −30.57 / +36.44 before), lock 1.87 /
+  2.09 / 1.49 µs, reference spur −96.5 / −90.6 / −91.0 dBc (the model's net charge a cycle −0.33 /
+  +0.62 / −0.77 fC), cp_mismatch 0.228 / 0.321 / 0.360 %, worst of the 30 samples 1.031 %, margins of
+  the op-amp and follower unchanged to 0.1°. match_lag 0.359 / −0.081 / 0.420 µs (0.844 / −0.041 /
+  0.400 before): tt's acquisition moved from 0.79 to 1.27 µs, the match time stayed at 1.63 µs.
+  Model agreement at ff 12.1 % (7.9 % before; the model locks at 1.67 µs against the transistors'
+  1.49 µs).
+

@@ -19,7 +19,7 @@ unless another command is named.
 | DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
 | DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 1.88 / 2.24 / 1.46 MHz at tt / ss / ff (extracted pump) |
 | DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.89 / 2.09 / 1.51 µs at tt / ss / ff with the pump, VCO core, PFD and bias extracted (README's run; 1.83 / 2.09 / 1.53 µs with the pump alone drawn); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in the CI runs of 17faa5b and 5361ee5) |
-| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run on the drawn PFD (pfd.toml, 42 fF a line: the drawn pump's 32 fF and the 10 fF wire estimate): 349 / 507 / 292 ps at tt / ss / ff, unmet (open list; the PFD/pump gain rows pull the other way, design notes, "The PFD drawn"); `spur` run and passing: −94.3 / −83.7 / −83.1 dBc at tt / ss / ff on the model, with every leaf but the filter extracted (CI run of 53efd4d): the net charge per cycle at zero phase error at 125 °C is now −0.68 / +1.31 / −1.75 fC (the drawn PFD's longer overlap) and the leakage 0.11–0.12 nA. The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
+| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run on the drawn PFD (pfd.toml, 42 fF a line: the drawn pump's 32 fF and the 10 fF wire estimate): 349 / 507 / 292 ps at tt / ss / ff, unmet (open list; the PFD/pump gain rows pull the other way, design notes, "The PFD drawn"); `spur` run and passing: −96.5 / −90.6 / −91.0 dBc at tt / ss / ff on the model, with every leaf but the filter extracted (CI run of c18a508): the net charge per cycle at zero phase error (q_ovl_fc) is now −0.33 / +0.62 / −0.77 fC (−0.42 / +1.31 / −1.75 fC in the CI run of bdc3acd, before the static-phase-offset repair) and the leakage 0.11–0.12 nA. The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
 | DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` before 17faa5b, against 54–59° without it) |
 | DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | run: `lock` power_mw 1.284 mW at tt (the analog blocks and the bench's bias only, pump extracted); `divider_flow` power_mw 0.298 mW at 300 MHz (typical Liberty, activity at N = 6 stated in flow/divider/timing.tcl); the datasheet gives both, each with its run |
 
@@ -40,11 +40,11 @@ design as built, and each that held for the plan is entered here in short.
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
 | R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.844 / −0.041 / 0.400 µs at tt / ss / ff with four leaves extracted (README's run; 0.90 / 0.52 / 0.86 µs with the pump alone drawn): unmet at tt and ff (open list, three attempts in the design notes) |
-| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump and PFD with the 10 fF wire estimate on each line, five offsets (−300 … +300 ps): gain 42.61 / 42.49 / 42.56 µA at tt / ss / ff, met (with the pump alone drawn: 44.86 / 45.32 / 43.95 µA, unmet at tt and ss; the drawn PFD's longer reset pulse brought it in, design notes); offset +0.3 / −28.0 / +28.2 ps, met but near the limit at ss and ff, and the lock's static phase offset is out there (open list) |
+| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump and PFD with the 10 fF wire estimate on each line, five offsets (−300 … +300 ps): gain 42.61 / 42.49 / 42.56 µA at tt / ss / ff, met (with the pump alone drawn: 44.86 / 45.32 / 43.95 µA, unmet at tt and ss; the drawn PFD's longer reset pulse brought it in, design notes); offset −0.6 / −8.7 / +7.8 ps at tt / ss / ff (CI run of c18a508; +0.3 / −28.0 / +28.2 ps before the up transmission gates' nfets went to L = 0.5 and the PFD's complement nfet to 2.5 µm, design notes, "Static phase offset"), met, gain 43.85 / 43.63 / 43.45 µA; the lock's static phase offset is met, +13.3 / −9.3 / +20.6 ps |
 | R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs in the schematic; a lock run simulates 338 MOSFET instances (each drawn finger its own: pump 181, VCO core 89, PFD 52, bias 12, filter 4) with the leaves' wiring; 82k–87k time points over a 2.8 µs lock record; see B-7 for CI's time |
 | R-4 | the review table said false things | reading | fixed: rows DR-10 and DR-11 above say what is true |
 | R-5 | a circuit comment named people; the README's run time was not the measured one | reading | fixed: lpf.spice's port note rewritten; the README gives the measured lock-run time with its run |
-| R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run on the drawn PFD (pfd.toml): each line carries 42 fF (the drawn pump's 32 fF and the 10 fF top-level wire estimate); reset 349 / 507 / 292 ps at tt / ss / ff, unmet (open list: the loop nodes' 8–10 fF of wiring doubles its steps; three layout steps and two circuits tried, design notes, "The PFD drawn"); power 62 / 50 / 87 µW at tt / ss / ff (over the 50 µW budget at tt and ff) |
+| R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run on the drawn PFD (pfd.toml): each line carries 42 fF (the drawn pump's 32 fF and the 10 fF top-level wire estimate); reset 341 / 497 / 286 ps at tt / ss / ff (CI run of c18a508; 349 / 507 / 292 ps before the complement nfet went to 2.5 µm), unmet (open list: the loop nodes' 8–10 fF of wiring doubles its steps; three layout steps and two circuits tried, design notes, "The PFD drawn"); power 61 / 49 / 85 µW at tt / ss / ff (over the 50 µW budget at tt and ff) |
 | R-7 | a feedback amplifier without a stability figure | locked row follower_phase_margin, `follower` bench | run and passing on the extracted pump (85.8–87.3° over the corners). The bench takes the loop gain from the closed-loop response vctrl → dmp (T = H/(1 − H), pgate held for AC), not from a Tian probe: the follower's output is its own inverting input by a wire inside cp, whose fixed ports give no joint to break |
 | R-8 | no lock row at the typical corner alone | locked row lock_time_typical | run and passing (README's table) |
 | R-9 | long file headers | reading | fixed: every circuit file and deck opens with one ruled banner; reasons beside the devices, longer ones in the design notes |
@@ -69,7 +69,7 @@ design as built, and each that held for the plan is entered here in short.
 | B-4 | project files spoke of sessions and people rather than runs | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md quotes the open list of 17faa5b and is regenerated with the filter (step 6) |
 | B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (in the README's run the same bench gave 1.89 / 2.09 / 1.51 µs) |
 | B-6 | the schematics carried no estimated wire loads | netlists | fixed: cp, vco, pfd and bias drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
-| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: `bash .ci/run` on a clean clone of 53efd4d pinned to two cores (`taskset -c 0,1`) took 3739 s (62 minutes, 7,188 CPU-seconds; a four-core run beside it for 41 of them), and on four cores (`taskset -c 4-7`) 2482 s (41 minutes, 7,582 CPU-seconds), against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
+| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: `bash .ci/run` on a clean clone of c18a508 pinned to two cores (`taskset -c 0,1`) took 3344 s (56 minutes, 6,447 CPU-seconds; a four-core run beside it for 36 of them), and on four cores (`taskset -c 4-7`) 2137 s (36 minutes, 6,816 CPU-seconds); 53efd4d, before the static-phase-offset repair, 62 and 41 minutes; against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
 | B-8 | file heads and comment weight | reading | in part: v2i, ring, vco, buf, bias and lpf open with a banner and group labels, one reason a device; the benches' Python and the datasheet generator by section are step 7 |
 | B-9 | the layout picture could not be read | reading | fixed: docs/cp-, vco-, pfd- and bias-layout.png, 1200 px on the drawing's long side, port names in columns beside it (`make layout-plot`) |
 | B-10 | `make layout` stopped at the GDS | a run of `make layout` | fixed: it draws every leaf, then `signoff run signoff/NAME.toml --only drc,lvs,pex` on each, printing each check and verdict (on bdc3acd: drc, lvs and pex pass for cp, vco, pfd and bias) |

@@ -702,10 +702,10 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
     pending = read_pending()
     rowmap = {r["name"]: r for r in rows}
 
-    # the GDS that the cp run checked, for the cell's size
-    gds_key = next((k for k in run.report["inputs"] if k.endswith(".gds")), None)
+    # the pump's GDS among the run's inputs (every drawn leaf's is listed), for the cell's size
+    gds_key = next((k for k in run.report["inputs"] if Path(k).name == "cp.gds"), None)
     if gds_key is None:
-        raise DatasheetError("report.json lists no GDS among its inputs")
+        raise DatasheetError("report.json lists no cp.gds among its inputs")
     gds = run.root / gds_key
     if not gds.exists():
         raise DatasheetError(f"{gds} is missing (the drawn pump's GDS of this run)")

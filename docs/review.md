@@ -19,7 +19,7 @@ unless another command is named.
 | DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
 | DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 1.88 / 2.24 / 1.46 MHz at tt / ss / ff (extracted pump) |
 | DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.89 / 2.09 / 1.51 µs at tt / ss / ff with the pump, VCO core, PFD and bias extracted (README's run; 1.83 / 2.09 / 1.53 µs with the pump alone drawn); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in the CI runs of 17faa5b and 5361ee5) |
-| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run on the drawn PFD (pfd.toml, 42 fF a line: the drawn pump's 32 fF and the 10 fF wire estimate): 349 / 507 / 292 ps at tt / ss / ff, unmet (open list; the PFD/pump gain rows pull the other way, design notes, "The PFD drawn"); `spur` run and passing: −96.5 / −90.6 / −91.0 dBc at tt / ss / ff on the model, with every leaf but the filter extracted (CI run of c18a508): the net charge per cycle at zero phase error (q_ovl_fc) is now −0.33 / +0.62 / −0.77 fC (−0.42 / +1.31 / −1.75 fC in the CI run of bdc3acd, before the static-phase-offset repair) and the leakage 0.11–0.12 nA. The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
+| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run on the drawn PFD (pfd.toml, 42 fF a line: the drawn pump's 32 fF and the 10 fF wire estimate): 341 / 497 / 286 ps at tt / ss / ff (CI run of c18a508), unmet (open list; the PFD/pump gain rows pull the other way, design notes, "The PFD drawn"); `spur` run and passing: −96.5 / −90.6 / −91.0 dBc at tt / ss / ff on the model, with every leaf but the filter extracted (CI run of c18a508): the net charge per cycle at zero phase error (q_ovl_fc) is now −0.33 / +0.62 / −0.77 fC (−0.42 / +1.31 / −1.75 fC in the CI run of bdc3acd, before the static-phase-offset repair) and the leakage 0.11–0.12 nA. The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
 | DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` before 17faa5b, against 54–59° without it) |
 | DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | run: `lock` power_mw 1.284 mW at tt (the analog blocks and the bench's bias only, pump extracted); `divider_flow` power_mw 0.298 mW at 300 MHz (typical Liberty, activity at N = 6 stated in flow/divider/timing.tcl); the datasheet gives both, each with its run |
 
@@ -40,7 +40,7 @@ design as built, and each that held for the plan is entered here in short.
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
 | R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.844 / −0.041 / 0.400 µs at tt / ss / ff with four leaves extracted (README's run; 0.90 / 0.52 / 0.86 µs with the pump alone drawn): unmet at tt and ff (open list, three attempts in the design notes) |
-| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump and PFD with the 10 fF wire estimate on each line, five offsets (−300 … +300 ps): gain 42.61 / 42.49 / 42.56 µA at tt / ss / ff, met (with the pump alone drawn: 44.86 / 45.32 / 43.95 µA, unmet at tt and ss; the drawn PFD's longer reset pulse brought it in, design notes); offset −0.6 / −8.7 / +7.8 ps at tt / ss / ff (CI run of c18a508; +0.3 / −28.0 / +28.2 ps before the up transmission gates' nfets went to L = 0.5 and the PFD's complement nfet to 2.5 µm, design notes, "Static phase offset"), met, gain 43.85 / 43.63 / 43.45 µA; the lock's static phase offset is met, +13.3 / −9.3 / +20.6 ps |
+| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump and PFD with the 10 fF wire estimate on each line, five offsets (−300 … +300 ps): gain 43.85 / 43.63 / 43.45 µA at tt / ss / ff (CI run of c18a508; 42.61 / 42.49 / 42.56 µA before the static-phase-offset repair), met (with the pump alone drawn: 44.86 / 45.32 / 43.95 µA, unmet at tt and ss; the drawn PFD's longer reset pulse brought it in, design notes); offset −0.6 / −8.7 / +7.8 ps at tt / ss / ff (CI run of c18a508; +0.3 / −28.0 / +28.2 ps before the up transmission gates' nfets went to L = 0.5 and the PFD's complement nfet to 2.5 µm, design notes, "Static phase offset"), met; the lock's static phase offset is met, +13.3 / −9.3 / +20.6 ps |
 | R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs in the schematic; a lock run simulates 338 MOSFET instances (each drawn finger its own: pump 181, VCO core 89, PFD 52, bias 12, filter 4) with the leaves' wiring; 82k–87k time points over a 2.8 µs lock record; see B-7 for CI's time |
 | R-4 | the review table said false things | reading | fixed: rows DR-10 and DR-11 above say what is true |
 | R-5 | a circuit comment named people; the README's run time was not the measured one | reading | fixed: lpf.spice's port note rewritten; the README gives the measured lock-run time with its run |

@@ -80,7 +80,7 @@ bias only (d_cosim draws none). The schematic has 212 MOSFETs; the simulated net
 has 338 MOSFET instances, since each finger of a drawn device is its own (pump 181, VCO core 89,
 PFD 52, bias 12 with its dummies, filter 4). CI's time (review B-7): the two-core run above took 56
 minutes (the plan's budget 80; CI stops at 120), with the four-core run beside it for 36 of them;
-the four-core run took 36 minutes (budget 45 on eight cores). Before the cut, a68cc91 took 3183 s
+the four-core run took 36 minutes, and a run of 528512c (the same circuits) on all eight cores 22 minutes (1330 s, 7,159 CPU-seconds; budget 45). Before the cut, a68cc91 took 3183 s
 and 14,478 CPU-seconds on six cores, and bdc3acd 126 minutes pinned to two. What cut it: KLU for
 every simulation of an extracted leaf (the leaves' coupling capacitors had filled Sparse 1.3's
 matrix; the same figures in about a third less time), the model's Kvco decks with fewer and

@@ -69,7 +69,7 @@ design as built, and each that held for the plan is entered here in short.
 | B-4 | project files spoke of sessions and people rather than runs | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md quotes the open list of 17faa5b and is regenerated with the filter (step 6) |
 | B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (in the README's run the same bench gave 1.89 / 2.09 / 1.51 µs) |
 | B-6 | the schematics carried no estimated wire loads | netlists | fixed: cp, vco, pfd and bias drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
-| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: `bash .ci/run` on a clean clone of c18a508 pinned to two cores (`taskset -c 0,1`) took 3344 s (56 minutes, 6,447 CPU-seconds; a four-core run beside it for 36 of them), and on four cores (`taskset -c 4-7`) 2137 s (36 minutes, 6,816 CPU-seconds); 53efd4d, before the static-phase-offset repair, 62 and 41 minutes; against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
+| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: `bash .ci/run` on a clean clone of c18a508 pinned to two cores (`taskset -c 0,1`) took 3344 s (56 minutes, 6,447 CPU-seconds; a four-core run beside it for 36 of them), and on four cores (`taskset -c 4-7`) 2137 s (36 minutes, 6,816 CPU-seconds); 528512c (the same circuits) on all eight cores, nothing beside it, 1330 s (22 minutes, 7,159 CPU-seconds), the same values; 53efd4d, before the static-phase-offset repair, 62 and 41 minutes; against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
 | B-8 | file heads and comment weight | reading | in part: v2i, ring, vco, buf, bias and lpf open with a banner and group labels, one reason a device; the benches' Python and the datasheet generator by section are step 7 |
 | B-9 | the layout picture could not be read | reading | fixed: docs/cp-, vco-, pfd- and bias-layout.png, 1200 px on the drawing's long side, port names in columns beside it (`make layout-plot`) |
 | B-10 | `make layout` stopped at the GDS | a run of `make layout` | fixed: it draws every leaf, then `signoff run signoff/NAME.toml --only drc,lvs,pex` on each, printing each check and verdict (on bdc3acd: drc, lvs and pex pass for cp, vco, pfd and bias) |

@@ -117,9 +117,9 @@ XCDMP dmp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * ---- PFD line loads ----
 * the switches load up, upb, dn, dnb unequally (18.8, 9.6, 3.5, 5.5 fF at code 0, idle, tt: AC run);
 * MIM caps bring each line near 19 fF, so that the PFD's identical drivers give matched edges
-* (with bare loads dn rose 17 ps before up at the pump: -0.7 fC a cycle, pfd_cp at tt); the up nfets'
-* L = 0.5 since adds gate load to up and upb, not padded here: the zero-offset charge is set by the
-* switches' dead zones, not by the edges' skew (design notes, "Static phase offset")
+* (with bare loads dn rose 17 ps before up at the pump: -0.7 fC a cycle, pfd_cp at tt). The up nfets at
+* L = 0.5 load up and upb more, and this is not padded: the zero-offset charge is set by the switches'
+* dead zones, not by the edges' skew (design notes, "Static phase offset")
 XCLUB upb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCLDN dn vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 XCLDB dnb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

@@ -7,6 +7,10 @@
 #   make gds                              every drawn leaf's GDS (layout/NAME.py): build/layout/NAME.gds
 #   make layout                           make gds, then signoff's DRC, LVS and extraction on each leaf
 #   make layout-plot                      docs/NAME-layout.png from the built GDS (KLayout in batch)
+#   make modes [MODES_JOBS=4]             outside CI: the lock at N = 4, 5, 7, 8 (recommended codes) at every
+#                                         corner and every code at N = 6, tt; docs/modes.md
+#   make relock [MODES_JOBS=4]            outside CI: relock after en low, the reference stopped, N and code
+#                                         steps; docs/modes.md
 #   make datasheet [ORIGIN='...']         docs/datasheet.md from the last signoff run (make test first);
 #                                         ORIGIN says what made that run
 #   make tables                           gm/ID, ID/W, gm/gds, fT and starved-inverter delay tables
@@ -15,10 +19,10 @@ PYTHON  ?= python3
 CORNER  ?= tt_1v80_27
 N       ?= 6
 BUILD   := build
-# the drawn leaves (layout/NAME.py draws build/layout/NAME.gds; signoff/NAME.toml signs it off) and
-# the small configurations that run beside heipl.toml (lpf's leaf is not drawn yet)
-LEAVES  := cp vco pfd bias
-SMALL   := $(LEAVES) lpf
+# the drawn leaves (layout/NAME.py draws build/layout/NAME.gds; signoff/NAME.toml signs it off), which
+# are also the small configurations that run beside heipl.toml
+LEAVES  := cp vco pfd bias lpf
+SMALL   := $(LEAVES)
 
 .PHONY: all deps tables divider gds layout lock spur test pytest signoff clean
 
@@ -111,6 +115,16 @@ clean:
 .PHONY: datasheet
 datasheet: deps
 	$(PYTHON) -m heipl.datasheet --run $(BUILD)/signoff/heipl --out docs --origin "$(ORIGIN)"
+
+# the modes and relock runs, outside CI: signoff's lock bench on the extracted macro with -D n, code and
+# disturb, MODES_JOBS runs at a time (one core each); results and failures in docs/modes.md
+MODES_JOBS ?= 4
+.PHONY: modes relock
+modes: deps divider gds
+	$(PYTHON) -m heipl.modes modes --jobs $(MODES_JOBS)
+
+relock: deps divider gds
+	$(PYTHON) -m heipl.modes relock --jobs $(MODES_JOBS)
 
 # crossed corners, outside CI: each block's shortest bench at crossings of process, supply,
 # temperature and R/C corner that the locked corners miss; writes docs/crossed-corners.md

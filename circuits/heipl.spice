@@ -7,7 +7,7 @@ xbias ibias en ib_cp ib_v2i vdd vss bias
 xpfd  ref fb en up upb dn dnb vdd vss pfd
 * opa_out and pgate are joined here (the op-amp bench breaks this joint with its Tian probe)
 xcp   up upb dn dnb icp0 icp1 icp2 en ib_cp vctrl pgate pgate vdd vss cp
-xlpf  vctrl en vdd vss lpf
+xlpf  vctrl en icp0 icp1 icp2 vdd vss lpf
 xvco  vctrl ib_v2i en clk_out vdd vss vco
 * the divider (rtl/divider.sv through d_cosim, circuits/divider.spice); its asynchronous reset is
 * en itself, since the ring, and so the divider's clock, is stopped while en is low

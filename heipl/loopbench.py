@@ -52,6 +52,10 @@ F_LOCK = 300e6          # output frequency at lock
 N_DIV = 6               # divide ratio of the main case
 T_REF = 20e-9           # 50 MHz reference
 CELLS = ["vco", "cp", "lpf"]
+CODE = 4                # the main pump code (40 uA)
+CODES = [1, 2, 3, 4, 5, 6, 7, 0]
+# each divide ratio's recommended pump code (architecture, "Loop design point and budgets")
+RECOMMENDED = {4: 3, 5: 3, 6: 4, 7: 4, 8: 3}
 T_MEAS = (30e-9, 70e-9)  # window of the frequency count in the datasheet's tuning sweep
 T_KVCO = (10e-9, 34e-9)  # window of the frequency count in kvco.sp: each copy enabled from the
                          # start, its ring held low at the operating point, settled from the
@@ -209,8 +213,18 @@ def deck_kvco(header: Path, netlist: Path, vdd: float, vs: list[float]) -> str:
     return "\n".join(lines)
 
 
-def deck_ac(header: Path, netlist: Path, vdd: float, vlock: float) -> str:
-    return _head("HEIPL loop bench: Z(s) at vctrl and the V2I transfer", header, netlist) + f"""\
+def code_pins(code: int) -> str:
+    """icp0 icp1 icp2 as the deck's nodes hi / lo for a pump code 0...7."""
+    if code not in range(8):
+        raise LoopError(f"pump code {code} is not 0...7")
+    return " ".join("hi" if (code >> b) & 1 else "lo" for b in range(3))
+
+
+def deck_ac(header: Path, netlist: Path, vdd: float, vlock: float, code: int = CODE,
+            out: str = "ac.txt") -> str:
+    pins = code_pins(code)
+    return _head(f"HEIPL loop bench: Z(s) at vctrl and the V2I transfer, code {code}", header,
+                 netlist) + f"""\
 vsup vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -218,9 +232,9 @@ vlo lo 0 0
 vb vb 0 {vlock:.6f}
 lb vb vctrl 1e9
 iinj 0 vctrl dc 0 ac 1
-xlpf vctrl hi vdd 0 lpf
-* idle pump: up=0 upb=1 dn=0 dnb=1, code 4 (icp2 icp1 icp0 = 1 0 0), en=1, opa_out = pgate
-xcp lo hi lo hi lo lo hi hi ibc vctrl pg pg vdd 0 cp
+xlpf vctrl hi {pins} vdd 0 lpf
+* idle pump: up=0 upb=1 dn=0 dnb=1, the filter's code, en=1, opa_out = pgate
+xcp lo hi lo hi {pins} hi ibc vctrl pg pg vdd 0 cp
 ibc ibc 0 10u
 xo vctrl ibv hi ck vdd 0 vco
 ibv ibv 0 10u
@@ -230,26 +244,28 @@ set num_threads=1
 ac dec 40 1e3 1e9
 set wr_vecnames
 set wr_singlescale
-wrdata ac.txt v(vctrl) v(xo.vbn) v(xo.vbp)
+wrdata {out} v(vctrl) v(xo.vbn) v(xo.vbp)
 quit
 .endc
 .end
 """
 
 
-def deck_icp(header: Path, netlist: Path, vdd: float, vlock: float) -> str:
-    return _head("HEIPL loop bench: Icp at V_lock, code 4, up only and down only", header,
+def deck_icp(header: Path, netlist: Path, vdd: float, vlock: float, code: int = CODE,
+             out: str = "icp.raw") -> str:
+    pins = code_pins(code)
+    return _head(f"HEIPL loop bench: Icp at V_lock, code {code}, up only and down only", header,
                  netlist) + f"""\
 vsup vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 vo vo 0 {vlock:.6f}
-* up only: up=1 upb=0 dn=0 dnb=1; code 4; en=1; opa_out joined to pgate
-xu hi lo lo hi lo lo hi hi ibu vou opu opu vdd 0 cp
+* up only: up=1 upb=0 dn=0 dnb=1; the code; en=1; opa_out joined to pgate
+xu hi lo lo hi {pins} hi ibu vou opu opu vdd 0 cp
 vmu vo vou 0
 iu ibu 0 10u
 * down only: up=0 upb=1 dn=1 dnb=0
-xd lo hi hi lo lo lo hi hi ibd vod opd opd vdd 0 cp
+xd lo hi hi lo {pins} hi ibd vod opd opd vdd 0 cp
 vmd vo vod 0
 id ibd 0 10u
 .control
@@ -257,7 +273,7 @@ set num_threads=1
 set filetype=binary
 save i(vmu) i(vmd)
 tran 5n 3u 0 10n
-write icp.raw i(vmu) i(vmd)
+write {out} i(vmu) i(vmd)
 quit
 .endc
 .end
@@ -346,6 +362,22 @@ def measure_icp(raw: Path) -> tuple[float, float]:
 
 
 
+def v2i_transfer(ac: dict[str, np.ndarray]) -> tuple[np.ndarray, float]:
+    """H_v2i normalised to its first point, from whichever gate bias falls 3 dB first; its pole."""
+    f, z = ac["frequency"], ac["v(vctrl)"]
+    hn = ac["v(xo.vbn)"] / z
+    hp = ac["v(xo.vbp)"] / z
+    pn, pp = pole_3db(f, hn), pole_3db(f, hp)
+    return (hn / hn[0] if pn <= pp else hp / hp[0]), min(pn, pp)
+
+
+def margin(ac: dict[str, np.ndarray], icp: float, kvco: float, n: int) -> tuple[float, float]:
+    """(fc in Hz, PM in degrees) at divide ratio n (reference 300 MHz / n) from one code's AC run."""
+    h, _ = v2i_transfer(ac)
+    t = loop_gain(ac["frequency"], ac["v(vctrl)"], h, icp, kvco, n=n, t_ref=n / F_LOCK)
+    return phase_margin(ac["frequency"], t)
+
+
 def run(header: Path, netlist: Path, workdir: Path, vdd: float) -> dict[str, float]:
     # coarse: 0.1 V steps around vdd/2 find V_lock to a few mV
     vs = control_voltages(vdd)
@@ -353,35 +385,48 @@ def run(header: Path, netlist: Path, workdir: Path, vdd: float) -> dict[str, flo
     run_ngspice(workdir, "kvco")
     freqs, vl0, _ = measure_kvco(workdir / "kvco.raw", vs, vdd)
     print("loop bench: vctrl/V  f/MHz: " + ", ".join(f"{v:.2f} {x/1e6:.1f}" for v, x in zip(vs, freqs)))
-    # fine (V_lock -30, -10, +10, +30 mV: Kvco where the loop locks, not a secant over 0.1 V),
-    # the filter's impedance and the pump current, at most two runs at once
+    # fine (V_lock -30, -10, +10, +30 mV: Kvco where the loop locks, not a secant over 0.1 V), then
+    # at every code the filter's impedance (R1 follows the code) and the pump current, two runs at once
     vf = [round(vl0 + dv, 4) for dv in (-0.03, -0.01, 0.01, 0.03)]
     (workdir / "kvco_fine.sp").write_text(deck_kvco(header, netlist, vdd, vf).replace(
         "kvco.raw", "kvco_fine.raw"))
-    (workdir / "ac.sp").write_text(deck_ac(header, netlist, vdd, vl0))
-    (workdir / "icp.sp").write_text(deck_icp(header, netlist, vdd, vl0))
+    names = ["kvco_fine"]
+    for code in CODES:
+        (workdir / f"ac_c{code}.sp").write_text(
+            deck_ac(header, netlist, vdd, vl0, code, out=f"ac_c{code}.txt"))
+        (workdir / f"icp_c{code}.sp").write_text(
+            deck_icp(header, netlist, vdd, vl0, code, out=f"icp_c{code}.raw"))
+        names += [f"icp_c{code}", f"ac_c{code}"]
     with ThreadPoolExecutor(max_workers=2) as ex:
-        for j in [ex.submit(run_ngspice, workdir, n) for n in ("kvco_fine", "icp", "ac")]:
+        for j in [ex.submit(run_ngspice, workdir, n) for n in names]:
             j.result()
     ffine, vlock, kvco = measure_kvco(workdir / "kvco_fine.raw", vf, vdd)
     print("loop bench: fine vctrl/V  f/MHz: "
           + ", ".join(f"{v:.3f} {x/1e6:.2f}" for v, x in zip(vf, ffine)))
     if abs(vlock - vl0) > 0.01:
         raise LoopError(f"kvco: fine V_lock {vlock:.4f} V is far from the coarse {vl0:.4f} V")
-    ac = read_ac(workdir / "ac.txt")
-    f = ac["frequency"]
-    z = ac["v(vctrl)"]
-    hn = ac["v(xo.vbn)"] / z
-    hp = ac["v(xo.vbp)"] / z
-    pn, pp = pole_3db(f, hn), pole_3db(f, hp)
-    h = hn / hn[0] if pn <= pp else hp / hp[0]
-    iup, idn = measure_icp(workdir / "icp.raw")
-    icp = (iup + idn) / 2
-    t = loop_gain(f, z, h, icp, kvco)
-    fc, pm = phase_margin(f, t)
-    return {"pm_deg": pm, "fc_mhz": fc / 1e6, "kvco_mhz_v": kvco / 1e6, "vlock_v": vlock,
-            "icp_ua": icp * 1e6, "iup_ua": iup * 1e6, "idn_ua": idn * 1e6,
-            "v2i_pole_mhz": min(pn, pp) / 1e6}
+    acs, icps = {}, {}
+    for code in CODES:
+        acs[code] = read_ac(workdir / f"ac_c{code}.txt")
+        icps[code] = measure_icp(workdir / f"icp_c{code}.raw")
+    figs: dict[str, float] = {}
+    cases = [(code, N_DIV) for code in CODES] + [(c, n) for n, c in RECOMMENDED.items() if n != N_DIV]
+    for code, n in cases:
+        fc, pm = margin(acs[code], sum(icps[code]) / 2, kvco, n)
+        tag = f"c{code}" if n == N_DIV else f"n{n}_c{code}"
+        figs[f"pm_{tag}_deg"], figs[f"fc_{tag}_mhz"] = pm, fc / 1e6
+        print(f"loop bench: N = {n}, code {code}: Icp {sum(icps[code]) / 2 * 1e6:.2f} uA, "
+              f"fc {fc / 1e6:.3f} MHz, PM {pm:.2f} deg")
+    worst = min(cases, key=lambda k: figs[f"pm_c{k[0]}_deg" if k[1] == N_DIV else f"pm_n{k[1]}_c{k[0]}_deg"])
+    tag = f"c{worst[0]}" if worst[1] == N_DIV else f"n{worst[1]}_c{worst[0]}"
+    print(f"loop bench: the lowest margin over the modes is N = {worst[1]}, code {worst[0]}")
+    iup, idn = icps[CODE]
+    _, pole = v2i_transfer(acs[CODE])
+    figs.update({"pm_deg": figs[f"pm_c{CODE}_deg"], "fc_mhz": figs[f"fc_c{CODE}_mhz"],
+                 "pm_modes_deg": figs[f"pm_{tag}_deg"], "kvco_mhz_v": kvco / 1e6, "vlock_v": vlock,
+                 "icp_ua": (iup + idn) / 2 * 1e6, "iup_ua": iup * 1e6, "idn_ua": idn * 1e6,
+                 "v2i_pole_mhz": pole / 1e6})
+    return figs
 
 
 def main() -> int:
@@ -401,8 +446,10 @@ def main() -> int:
     except (LoopError, ValueError, OSError) as e:
         print(f"loop bench: {e}", file=sys.stderr)
         return 1
-    for name in ("pm_deg", "fc_mhz", "kvco_mhz_v", "vlock_v", "icp_ua", "iup_ua", "idn_ua",
-                 "v2i_pole_mhz"):
+    for name in ("pm_deg", "fc_mhz", "pm_modes_deg", "kvco_mhz_v", "vlock_v", "icp_ua", "iup_ua",
+                 "idn_ua", "v2i_pole_mhz"):
+        print(f"{name} = {figs[name]:.4g}")
+    for name in sorted(k for k in figs if k.startswith(("pm_c", "fc_c", "pm_n", "fc_n"))):
         print(f"{name} = {figs[name]:.4g}")
     return 0
 

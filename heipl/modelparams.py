@@ -98,7 +98,7 @@ vlo lo 0 0
 * idle pump: up=0 upb=1 dn=0 dnb=1, code 4, en=1, opa_out joined to pgate
 xc lo hi lo hi lo lo hi hi ibc vc pg pg vdd 0 cp
 ibc ibc 0 10u
-xlpf vc hi vdd 0 lpf
+xlpf vc hi lo lo hi vdd 0 lpf
 * the vco stopped (en low): its input gate alone is on vctrl
 xv vc ibv lo ck vdd 0 vco
 ibv ibv 0 10u

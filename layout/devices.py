@@ -166,6 +166,25 @@ def res_hpo(c, x, y, l, nseg):
     return dict(bbox=(snap(x), snap(y), snap(X1 + RPM_X), snap(yb1 + HEAD + RPM_Y)), a=a, b=b)
 
 
+def res_bar(c, x, y, l):
+    """One sky130_fd_pr__res_high_po_0p35 as a single vertical bar of body l um with a contact head at
+    each end (an instance of its own length; res_hpo draws a chain of equal segments). Lower-left of
+    everything drawn (the RPM) at (x, y). Returns bbox, a (met1 on the top head) and b (met1 on the
+    bottom head); Magic extracts the bar with l = its polyres length."""
+    yb0 = snap(y + RPM_Y + HEAD)             # body bottom
+    yb1 = snap(yb0 + l)                      # body top
+    px = snap(x + RPM_X)
+    rect(c, "poly", px, yb0 - HEAD, px + RW, yb1 + HEAD)
+    rect(c, "polyres", px, yb0, px + RW, yb1)
+    a = _head(c, px, yb1, True, True)
+    b = _head(c, px, yb0, False, True)
+    X1 = px + RW
+    rect(c, "psdm", px - PSDM_E, yb0 - HEAD - PSDM_E, X1 + PSDM_E, yb1 + HEAD + PSDM_E)
+    rect(c, "npc", px - NPC_E, yb0 - HEAD - NPC_E, X1 + NPC_E, yb1 + HEAD + NPC_E)
+    rect(c, "rpm", x, y, X1 + RPM_X, yb1 + HEAD + RPM_Y)
+    return dict(bbox=(snap(x), snap(y), snap(X1 + RPM_X), snap(yb1 + HEAD + RPM_Y)), a=a, b=b)
+
+
 # ------------------------------------------------------------------ schematic
 def _params(tokens):
     out = {}

@@ -106,3 +106,49 @@ def test_record_end_keeps_the_last_fb_with_its_own_reference():
     res = lockdetect.detect(e["ref"], e["fb"], e["clk"], n, f_ref, lockbench.T_EN)
     assert not res.locked
     assert res.cycles[-1].phase_error == pytest.approx(20e-9 - 30e-12, abs=1e-12)
+
+
+# ---- relock: the lock definition on each segment of a disturbed record (heipl.lockbench) ----
+
+def _locked_edges(t0, t1, n, f_ref, settle, err0=2e-9):
+    """Edges of a loop that starts at t0 with a phase error err0 decaying to zero over `settle`
+    cycles (output too slow by the same fraction), then stays locked up to t1."""
+    ref = np.arange(t0 + 1 / f_ref, t1, 1 / f_ref)
+    err = np.where(np.arange(ref.size) < settle, err0 * (1 - np.arange(ref.size) / settle), 0.0)
+    fb = ref + err
+    clk = []
+    for a, b in zip(fb[:-1], fb[1:]):
+        clk.extend(np.linspace(a, b, n + 1)[:-1])
+    return {"ref": ref, "fb": fb, "clk": np.array(clk)}
+
+
+def test_relock_segments_count_from_each_disturbance():
+    """N 6 -> 5 at 2.6 us: the second segment is judged with N = 5 and its lock counts from 2.6 us;
+    judged with N = 6 it would never lock (its output is 250 MHz, not 300)."""
+    from heipl import lockbench
+    f_ref = 50e6
+    a = _locked_edges(30e-9, 2.6e-6, 6, f_ref, settle=40)
+    b = _locked_edges(2.6e-6, 5.0e-6, 5, f_ref, settle=30)
+    e = {k: np.concatenate([a[k], b[k]]) for k in a}
+    segs = [(30e-9, 2.6e-6, 6, 4), (2.6e-6, None, 5, 4)]
+    first, second = lockbench.judge_segments(e, 5.0e-6, f_ref, segs)
+    assert first.locked and second.locked
+    # the first good cycle is the one whose error has fallen below 100 ps; 16 of them make lock
+    k1 = int(np.ceil(40 * (1 - 100e-12 / 2e-9) + 1e-9))
+    assert first.lock_time == pytest.approx(a["fb"][k1 + 15] - 30e-9, abs=1e-12)
+    k2 = int(np.ceil(30 * (1 - 100e-12 / 2e-9) + 1e-9))
+    assert second.lock_time == pytest.approx(b["fb"][k2 + 15] - 2.6e-6, abs=1e-12)
+    wrong = lockbench.judge_segments(e, 5.0e-6, f_ref, [(30e-9, 2.6e-6, 6, 4), (2.6e-6, None, 6, 4)])
+    assert not wrong[1].locked
+
+
+def test_disturbance_schedules():
+    from heipl import lockbench
+    assert [s[2] for s in lockbench.schedule("n", 6, 4)] == [6, 5, 6]
+    assert [s[3] for s in lockbench.schedule("code", 6, 4)] == [4, 0, 4]
+    en = lockbench.schedule("en", 6, 4)
+    assert en[1][0] == pytest.approx(lockbench.T_DIST + lockbench.T_OFF)
+    with pytest.raises(ValueError):
+        lockbench.schedule("n", 5, 4)
+    with pytest.raises(ValueError):
+        lockbench.schedule("nokit", 6, 4)

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from heipl import loopbench as lb
 from heipl.loopbench import LoopError, lock_point, loop_gain, phase_margin
 
 F = np.logspace(3, 9, 241)          # the bench's AC grid: 1 kHz to 1 GHz, 40 points a decade
@@ -92,3 +93,29 @@ def test_lock_point_not_bracketed_raises():
     f[3] = np.nan
     with pytest.raises(LoopError):
         lock_point(v, f)
+
+
+def test_code_pins_follow_icp_bits():
+    """icp0 icp1 icp2 as the decks' hi / lo nodes: code 4 is icp2 alone, code 0 none."""
+    assert lb.code_pins(4) == "lo lo hi"
+    assert lb.code_pins(1) == "hi lo lo"
+    assert lb.code_pins(0) == "lo lo lo"
+    with pytest.raises(lb.LoopError):
+        lb.code_pins(8)
+
+
+def test_margin_takes_the_ratio_and_its_reference():
+    """At a fixed filter and Icp, N = 8 at 37.5 MHz has less gain and more delay per cycle of
+    crossover than N = 6: its crossover falls as 1/N and the delay term is fc * N / 300 MHz."""
+    f = np.logspace(3, 9, 400)
+    s = 2j * np.pi * f
+    r1, c1, c2 = 8e3, 30e-12, 0.8e-12
+    z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    ac = {"frequency": f, "v(vctrl)": z, "v(xo.vbn)": z * 0.5 / (1 + s / 2e9),
+          "v(xo.vbp)": z * 0.5 / (1 + s / 3e9)}
+    fc6, pm6 = lb.margin(ac, 40e-6, 350e6, 6)
+    fc8, pm8 = lb.margin(ac, 40e-6, 350e6, 8)
+    assert fc8 < fc6
+    h = (1 + s[0] / 2e9) / (1 + s / 2e9)        # the lower pole's transfer, 1 at the first point
+    t6 = lb.loop_gain(f, z, h, 40e-6, 350e6, n=6, t_ref=20e-9)
+    assert (fc6, pm6) == pytest.approx(lb.phase_margin(f, t6), rel=1e-9)

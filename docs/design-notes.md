@@ -668,10 +668,61 @@ folder, for the measurement only):
 
 ## The filter's discharge (benches/lpf.sp)
 
-The filter is drawn with its redesign (architecture, step 6); its row `lpf_discharge` stands on the
-schematic until then. With vctrl and C1's node at VDD − 0.5 V when en falls, both are below 10 mV
-after 0.883 / 0.880 / 0.923 µs at tt / ss / ff (`signoff run signoff/lpf.toml`), C1's node last,
-about 0.1 µs after vctrl: 1.1 µs inside the 2 µs row with the W = 1, L = 2 switches unchanged.
+Before the redesign below, with vctrl and C1's node at VDD − 0.5 V when en fell, both were below
+10 mV after 0.883 / 0.880 / 0.923 µs at tt / ss / ff on the schematic (each node its own W = 1,
+L = 2 switch). With C1 between vctrl and nb (next section) C1's charge leaves through vctrl's
+switch too: 1.65 / 1.60 / 1.79 µs with W = 1 (`signoff sim signoff/lpf.toml lpf`, schematic), so
+vctrl's switch is W = 2, L = 2 (0.91 / 0.87 / 1.03 µs); nb's switch is W = 1, L = 0.5, since
+nb's leakage is harmless. The bench runs at code 1, R1's largest level. Drawn and extracted:
+0.951 / 0.909 / 1.080 µs (`signoff run signoff/lpf.toml`).
+
+## Loop filter following the code (circuits/lpf.spice, layout/lpf.py)
+
+Reviews B-3, BR-1 and BR-2: with R1 fixed at 7.5 kΩ the margin was 38.6–49.9° at every code but 4;
+a switch across a segment of R1 on vctrl's side would be off at ss.
+
+- **Topology.** C1 runs from vctrl to the C1–R1 node nb and R1 from nb to vss. nb carries no DC
+  (C1 blocks it), so R1's taps sit within the pump pulses' few hundred mV of vss, and nfet
+  switches with their gates at vdd short R1's grounded end with the whole supply of gate drive.
+  C1's bottom plates, with their substrate capacitance, are on nb. Both of C1's plates have a
+  discharge switch.
+- **Where the margin went.** A fit of the loop bench's Z(s) (R1–C1‖C2 with C2 including the
+  pump's and the V2I's inputs) at each corner (7.80 / 8.51 / 7.11 kΩ, 29.9 / 33.5 / 26.4 pF,
+  1.28 / 1.40 / 1.14 pF at tt / ss / ff, the CI run of c18a508's circuits) and that corner's Kvco,
+  Icp, V2I transfer and the half-period delay reproduces the bench's code-4 margins within 0.7°.
+  With it, R1 ∝ 1/√Icp at N = 6 leaves code 0 at 49.4° at ff, and even code 0's best R1 gives
+  only 49.8°: C2 (1.28 pF on the node) caps the phase boost at C1/C2 ≈ 23, and code 0's
+  crossover (3.4 MHz) costs 12° of delay. With C2 at 0.5 pF (0.78 pF on the node) code 0's best
+  worst-corner margin is 52.9° (fit), 53.6° on the bench.
+- **The steps.** Four levels, each set at its group's best worst-corner margin over the cases that
+  use it (every code at N = 6; N = 4, 5, 7, 8 at codes 3, 3, 4, 4, 3): 19.3 kΩ for code 1,
+  10.8 kΩ for codes 2 and 3, 8.3 kΩ for codes 4 and 5, 6.1 kΩ for codes 6, 7 and 0 (7.5 kΩ being
+  the old design's value at each corner's resistor scale). The groups cost no margin at the worst
+  case, code 0: as five levels ({6, 7} apart from 0) the worst stays 52.9° (fit). R1 is four
+  res_high_po_0p35 bars (963 Ω of heads and 995 Ω/µm at tt, op runs) with three nested W = 10
+  switches (80 Ω at tt, 110 at ff) and a 28-device static decoder.
+- **Result on the loop bench** (`signoff sim signoff/heipl.toml loop`, filter schematic, every
+  other leaf extracted): code 4 59.8 / 62.7 / 58.0° (was 56.1 / 58.8 / 53.8), the lowest over the
+  modes (`pm_modes_deg`) 54.3 / 58.7 / 53.6°, at code 0 at every corner; crossover at code 4
+  3.04 / 2.48 / 2.63 MHz.
+- **Lock** (`signoff sim signoff/heipl.toml lock`, filter schematic): 1.99 / 2.27 / 1.65 µs,
+  against 1.87 / 2.09 / 1.49 µs before; the static phase offset +18.1 / −13.4 / +23.0 ps.
+  Frequency acquisition comes earlier at tt and ff (0.69 / 1.35 / 0.61 µs against 1.27 / 1.45 /
+  1.13), and with it the matching loop's lag behind it grows (0.88 / −0.28 / 0.86 µs; open list).
+  With the filter drawn: 2.07 / 2.35 / 1.73 µs. **Why the lock is slower while the loop is
+  faster:** after acquisition the phase error falls from about 6 ns (0.97 µs at tt) by a factor
+  0.76 each 59 ns, a time constant of 0.21 µs, the zero's R1·C1 (8.4 kΩ × 30 pF at tt); from 6 ns
+  to the 100 ps window takes ln 60 ≈ 4.1 of them, then 16 cycles. Code 4's level is 11 % above
+  the old R1, and the tail with it (saved fb edges of both tt runs; the same decay with the
+  schematic filter, 0.06 µs earlier).
+- **Drawn** (layout/lpf.py): C1's sixteen units in a 4 × 4 array of identical tiles, the bottom
+  plates one met3 sheet (nb) and the top plates joined by met4 crosses (vctrl), C2 and the
+  devices in a band below, R1's bars in their own tap ring beside the switches: 126.7 × 150.9 µm.
+  Extracted: 43 fF from vctrl to vss, 224 fF from nb to vss, and 1.32 pF from vctrl to nb, which
+  Magic counts as met4 over met3 where capm lies between them (the pump's MIMs carry the same
+  term): the extracted C1 is 4.4 % above the schematic's.
+- **The fault** C2 five times too large (2.5 pF) now takes code 4 to 45.0° at tt (loop bench on
+  the drawn filter) and fails loop_phase_margin.
 
 ## The PFD drawn (layout/pfd.py)
 

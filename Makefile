@@ -11,7 +11,8 @@
 #                                         corner and every code at N = 6, tt; docs/modes.md
 #   make relock [MODES_JOBS=4]            outside CI: relock after en low, the reference stopped, N and code
 #                                         steps; docs/modes.md
-#   make datasheet [ORIGIN='...']         docs/datasheet.md from the last signoff run (make test first);
+#   make datasheet [ORIGIN='...'] [JOBS=2] docs/datasheet.md from the last signoff run (make test first)
+#                                         and make modes' record;
 #                                         ORIGIN says what made that run
 #   make tables                           gm/ID, ID/W, gm/gds, fT and starved-inverter delay tables
 SHELL   := /bin/bash
@@ -107,14 +108,16 @@ test: pytest signoff
 clean:
 	rm -rf $(BUILD)
 
-# the datasheet, from the last finished run of signoff/heipl.toml and signoff/cp.toml (make test
-# or make signoff first): docs/datasheet.md and its plots docs/datasheet-*.png, beside the
-# leaves' pictures docs/NAME-layout.png (make layout-plot). Its own ngspice runs (VCO tuning, pump
-# currents, PFD/pump transfer, pump current per code; one thread each, two at a time) go in
-# build/datasheet/, which it reuses while their decks and cells are unchanged.
+# the datasheet, from the last finished run of signoff/heipl.toml and the leaves' configurations
+# (make test or make signoff first) and the record of make modes: docs/datasheet.md and its plots
+# docs/datasheet-*.png, beside the leaves' pictures docs/NAME-layout.png (make layout-plot). Its
+# own ngspice runs (VCO tuning, pump currents, PFD/pump transfer; one thread each, JOBS at a time)
+# go in build/datasheet/, which it reuses while their decks and cells are unchanged.
+JOBS ?= 2
 .PHONY: datasheet
 datasheet: deps
-	$(PYTHON) -m heipl.datasheet --run $(BUILD)/signoff/heipl --out docs --origin "$(ORIGIN)"
+	$(PYTHON) -m heipl.datasheet --run $(BUILD)/signoff/heipl --out docs --origin "$(ORIGIN)" \
+	  --modes $(BUILD)/modes/modes.json --jobs $(JOBS)
 
 # the modes and relock runs, outside CI: signoff's lock bench on the extracted macro with -D n, code and
 # disturb, MODES_JOBS runs at a time (one core each); results and failures in docs/modes.md

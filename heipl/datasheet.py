@@ -1,19 +1,21 @@
 """Datasheet generator: docs/datasheet.md and its PNG plots, from a finished signoff run.
 
     python3 -m heipl.datasheet --run build/signoff/heipl --out docs [--build build/datasheet]
-                               [--rerun]
+                               [--modes build/modes/modes.json] [--jobs 2] [--rerun]
 
 Reads the run that `signoff run signoff/heipl.toml` left (report.json, spec/values.csv and the
-bench folders under spec/), the run of signoff/cp.toml beside it (the drawn pump's area and
-checks) and the GDS that run checked, the project's limits, configuration (signoff/heipl.toml)
-and open list (signoff/pending), and makes its own ngspice runs (heipl.datasheet_runs) for the
+bench folders under spec/), the runs of the drawn leaves' configurations beside it (signoff/cp,
+vco, pfd, bias and lpf.toml: each leaf's area and checks), the record of `make modes` (lock time
+per pump code and divide ratio), the project's limits, configuration (signoff/heipl.toml) and
+open list (signoff/pending), and makes its own ngspice runs (heipl.datasheet_runs) for the
 curves that no bench records. Every input is checked before any run starts: a missing one stops
 the generator with its name (exit 1) and nothing is written. Every number in the text comes from
 these inputs; the only constants below are design facts of the ports, the estimate's assumptions
 for the LC comparison (stated in the text as such) and figures quoted from the published work.
 
 Writes OUT/datasheet.md and OUT/datasheet-{vco,lock,cp,pfd-cp,loop,spur}.png (900 x 500 px);
-the layout picture is OUT/cp-layout.png, made by `make layout-plot`, which this only reads.
+the leaves' layout pictures are OUT/NAME-layout.png, made by `make layout-plot`, which this only
+reads.
 """
 from __future__ import annotations
 
@@ -38,8 +40,13 @@ from heipl import kit, lockbench, lockdetect, loopbench, spiceraw
 ROOT = kit.ROOT
 MAIN = "tt_1v80_27"                 # the typical corner: lock plot, power
 LOCK_N, LOCK_F_REF = 6, 50e6        # the lock bench's main case (signoff/heipl.toml)
+LOCK_LIMIT_US = lockbench.LOCK_LIMIT_US
 WINDOW_EDGE = 0.5                   # V: the control window is 0.5 V ... VDD - 0.5 V (the rows)
-MODEL_ROWS = {"loop_phase_margin", "reference_spur", "model_agreement"}
+MODEL_ROWS = {"loop_phase_margin", "loop_pm_modes", "reference_spur", "model_agreement"}
+LEAVES = ("cp", "vco", "pfd", "bias", "lpf")   # the drawn leaves, each with signoff/NAME.toml
+LEAF_WORDS = {"cp": "the charge pump with its op-amp and follower", "vco": "the VCO core (V2I, "
+              "ring and buffer)", "pfd": "the PFD", "bias": "the bias mirror",
+              "lpf": "the loop filter with R1's switches and decoder"}
 LOGIC_BENCHES = {"divider_tb": "logic", "divider_reset": "logic", "divider_flow": "flow"}
 UNITS = {"us": "µs", "uA": "µA", "deg": "°", "%": "%", "ns": "ns", "ps": "ps", "MHz": "MHz",
          "mW": "mW", "dBc": "dBc", "": ""}
@@ -62,10 +69,14 @@ PINS = {
                "n < {n_min} acts as {n_min}, n > {n_max} as {n_max}; sampled at the divider's "
                "terminal count, so it may change every output cycle without a glitch"),
     "icp[2:0]": ("input", "static CMOS", "pump current: code k = {unit} × k for k = 1 … 7, "
-                 "code 0 = {code0}; code {main_code} = {main_icp} is the loop's design point"),
+                 "code 0 = {code0}; code {main_code} = {main_icp} is the loop's design point; the "
+                 "filter's R1 follows the code in four steps"),
     "clk_out": ("output", "CMOS, rail to rail", "{fout} output clock; drives {cload}"),
 }
 N_RANGE = (4, 8)                    # the divider's clamp (rtl/divider.sv)
+# R1's level at each code at tt, with its switch (circuits/lpf.spice's comment beside R1)
+R1_LEVELS_KOHM = {1: "19.17", 2: "10.73", 3: "10.73", 4: "8.24", 5: "8.24", 6: "6.06", 7: "6.06",
+                  0: "6.06"}
 ICP_UNIT_UA = 10                    # pump unit current; code 0 turns on all 8 units (circuits/cp.spice)
 
 # The LC comparison (Section 7). Figures quoted from the published work, Section IV-A:
@@ -170,13 +181,14 @@ class Run:
         self.path = path
         self.spec = path / "spec"
         self.report_path = path / "report.json"
-        self.cp_path = path.parent / "cp"
+        self.leaf_paths = {leaf: path.parent / leaf for leaf in LEAVES}
         self.root = path.parents[2] if len(path.parents) >= 3 else path
         self.origin = ""                # what made the run (--origin), if given
 
     def load(self) -> None:
         self.report = json.loads(self.report_path.read_text())
-        self.cp_report = json.loads((self.cp_path / "report.json").read_text())
+        self.leaf_reports = {leaf: json.loads((p / "report.json").read_text())
+                             for leaf, p in self.leaf_paths.items()}
         self.values: dict[str, list[tuple[str, float, str]]] = {}
         self.texts: dict[tuple[str, str], str] = {}      # (row, where) -> the value as printed
         with open(self.spec / "values.csv", newline="") as fh:
@@ -249,7 +261,11 @@ def required(run: Run, corners: list[str]) -> list[tuple[Path, str]]:
     s = run.spec
     need = [(run.report_path, "the signoff run's report"),
             (s / "values.csv", "the signoff run's values (Section 4)"),
-            (run.cp_path / "report.json", "the run of signoff/cp.toml (the drawn pump's area)"),
+            *[(p / "report.json", f"the run of signoff/{leaf}.toml (the drawn leaf's area)")
+              for leaf, p in run.leaf_paths.items()],
+            *[(ROOT / "docs" / f"{leaf}-layout.png", f"the {leaf} layout picture (make layout-plot)")
+              for leaf in LEAVES],
+            (run.modes_path, "the record of make modes (lock time per code and ratio)"),
             (s / "lock" / MAIN / "lock.raw", "the lock transient (Figure 2)"),
             (s / "lock" / MAIN / "command.log", "the lock bench's figures"),
             (s / "lock" / MAIN / "model.csv", "the real-number model's transient (Figure 2)"),
@@ -260,8 +276,9 @@ def required(run: Run, corners: list[str]) -> list[tuple[Path, str]]:
             (kit.PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.tech",
              "the top metal's sheet resistance (Section 7)")]
     for c in corners:
-        for f in ("ac.txt", "kvco.sp", "kvco.raw", "kvco_fine.sp", "kvco_fine.raw", "icp.raw",
-                  "icp.sp", "cells.spice"):
+        for f in ("kvco.sp", "kvco.raw", "kvco_fine.sp", "kvco_fine.raw", "cells.spice",
+                  "command.log", *[f"ac_c{k}.txt" for k in loopbench.CODES],
+                  *[f"icp_c{k}.raw" for k in loopbench.CODES]):
             need.append((s / "loop" / c / f, "the loop bench's runs (Figure 5)"))
         for f in ("run.sp", "cells.spice"):
             need.append((s / "cp" / c / f, "the extracted pump (Figure 3)"))
@@ -296,11 +313,13 @@ def row_status(run: Run, row: dict) -> str:
 
 
 def extracted(folder: Path) -> bool | None:
-    """Whether a bench folder's cells hold the extracted pump (None: no cells file)."""
+    """Whether every cell in a bench folder's cells file is extracted (None: no cells file)."""
     p = folder / "cells.spice"
     if not p.exists():
         return None
-    return re.search(r"^\* cp, extracted\b", p.read_text(), re.M) is not None
+    heads = re.findall(r"^\* (\w+)(, extracted\b)?", p.read_text(), re.M)
+    cells = [(name, ext) for name, ext in heads if name in LEAVES]
+    return bool(cells) and all(ext for _, ext in cells)
 
 
 def row_source(run: Run, row: dict) -> str:
@@ -313,10 +332,7 @@ def row_source(run: Run, row: dict) -> str:
     if row["name"] in MODEL_ROWS:
         return "model"
     if not ext:
-        return "extracted" if row.get("cell") == "cp" else "schematic"
-    if row.get("cell") == "cp" and not all(ext):
-        raise DatasheetError(f"row {row['name']} holds the pump (cell = \"cp\") but "
-                             f"{run.spec / bench}/*/cells.spice is not all extracted")
+        raise DatasheetError(f"row {row['name']}: {run.spec / bench}/*/cells.spice is missing")
     return "extracted" if all(ext) else "schematic"
 
 
@@ -421,7 +437,7 @@ def plot_vco(curves: dict, cdefs: dict, lim_lo: float, lim_hi: float, path: Path
         ax.axvline(d["vdd"] - WINDOW_EDGE, color=COLOURS[proc_of(c)], lw=0.8, ls="-.")
     ax.set_xlabel("vctrl (V); window edges dash-dotted: 0.5 V and VDD − 0.5 V of each corner")
     ax.set_ylabel("f(clk_out) (MHz)")
-    ax.set_title("VCO tuning: v2i + vco + buf into 200 fF, schematic")
+    ax.set_title("VCO tuning: the vco leaf (V2I, ring, buffer) into 200 fF, extracted")
     ax.legend(ncol=3, fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.93))
     fig.tight_layout()
     save(fig, path)
@@ -702,18 +718,6 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
     pending = read_pending()
     rowmap = {r["name"]: r for r in rows}
 
-    # the pump's GDS among the run's inputs (every drawn leaf's is listed), for the cell's size
-    gds_key = next((k for k in run.report["inputs"] if Path(k).name == "cp.gds"), None)
-    if gds_key is None:
-        raise DatasheetError("report.json lists no cp.gds among its inputs")
-    gds = run.root / gds_key
-    if not gds.exists():
-        raise DatasheetError(f"{gds} is missing (the drawn pump's GDS of this run)")
-    # the layout picture (make layout-plot) beside the datasheet; copied there at the end when
-    # OUT is not docs/
-    layout_png = out / "cp-layout.png"
-    if not layout_png.exists() and not (ROOT / "docs" / "cp-layout.png").exists():
-        raise DatasheetError(f"{layout_png} is missing: make layout-plot")
 
     # ---- own runs ----
     jobs = []
@@ -724,9 +728,7 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
             jobs.append(dr.vco_job(cdefs[c], t, run.spec / "vco" / f"{c}_temp_{t}" / "cells.spice"))
     for c in corners:
         jobs.append(dr.cp_job(c, run.spec / "cp" / c))
-        for code in dr.ICP_CODES:
-            jobs.append(dr.icp_job(cdefs[c], code, run.spec / "loop" / c))
-    print(f"datasheet: {len(jobs)} own ngspice runs in {workdir}, two at a time", flush=True)
+    print(f"datasheet: {len(jobs)} own ngspice runs in {workdir}, {dr.WORKERS} at a time", flush=True)
     folders = dr.run_all(jobs, workdir, rerun)
 
     stage = workdir / "out"                 # plots land here first: nothing reaches OUT on a failure
@@ -812,45 +814,63 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
     icp_main_ua = ICP_UNIT_UA * lockbench.CODE
     plot_pfd(pfd, icp_main_ua, images["pfd"])
 
-    # ---- Figure 5: loop gain, and PM per code ----
-    loops, pm_tab = {}, []
-    icp_codes = {}
+    # ---- Figure 5: loop gain; margin, crossover and lock time per code and ratio ----
+    loops, pm_tab, ratio_tab, slew = {}, [], [], {}
     for c in corners:
         d = run.spec / "loop" / c
+        printed = figures_of((d / "command.log").read_text())
         try:
             vs = [float(x) for x in re.findall(r"^vc\d+ c\d+ 0 (\S+)$", (d / "kvco_fine.sp").read_text(), re.M)]
             _, vl, kv = loopbench.measure_kvco(d / "kvco_fine.raw", vs, cdefs[c]["vdd"])
-            ac = loopbench.read_ac(d / "ac.txt")
-            f, z = ac["frequency"], ac["v(vctrl)"]
-            hn, hp = ac["v(xo.vbn)"] / z, ac["v(xo.vbp)"] / z
-            pn, pp = loopbench.pole_3db(f, hn), loopbench.pole_3db(f, hp)
-            h = hn / hn[0] if pn <= pp else hp / hp[0]
-            iu, idn = loopbench.measure_icp(d / "icp.raw")
-            icp = (iu + idn) / 2
-            tg = loopbench.loop_gain(f, z, h, icp, kv)
-            fc, pm = loopbench.phase_margin(f, tg)
+            acs = {k: loopbench.read_ac(d / f"ac_c{k}.txt") for k in loopbench.CODES}
+            icps = {k: sum(loopbench.measure_icp(d / f"icp_c{k}.raw")) / 2 for k in loopbench.CODES}
+            cases = [(k, loopbench.N_DIV) for k in loopbench.CODES] + \
+                [(k, n) for n, k in loopbench.RECOMMENDED.items() if n != loopbench.N_DIV]
+            got = {}
+            for k, n in cases:
+                got[(k, n)] = loopbench.margin(acs[k], icps[k], kv, n)
+            ac4 = acs[lockbench.CODE]
+            h, _ = loopbench.v2i_transfer(ac4)
+            tg = loopbench.loop_gain(ac4["frequency"], ac4["v(vctrl)"], h, icps[lockbench.CODE], kv)
         except (loopbench.LoopError, ValueError) as e:
             raise DatasheetError(f"loop bench files at {c}: {e}") from None
-        sig = {w: v for w, v, _ in run.values.get("loop_phase_margin", [])}.get(c)
-        if sig is not None and abs(sig - pm) > 0.01:
-            raise DatasheetError(f"loop at {c}: recomputed PM {pm:.3f} deg differs from the "
-                                 f"run's {sig} deg")
-        loops[c] = {"f": f, "t": tg, "fc": fc, "pm": pm}
-        for code in dr.ICP_CODES:
-            u, dn = dr.icp_measure(folders[f"icp/{c}_code{code}"])
-            ic = (u + dn) / 2
-            icp_codes[(c, code)] = ic
-            if code == lockbench.CODE and abs(ic - icp) > 0.002 * icp:
-                print(f"datasheet: note: own code-{code} run at {c} gives {ic*1e6:.3f} uA, "
-                      f"the loop bench {icp*1e6:.3f} uA")
-            t_code = loopbench.loop_gain(f, z, h, ic, kv)
-            try:
-                fcc, pmc = loopbench.phase_margin(f, t_code)
-            except loopbench.LoopError as e:
-                raise DatasheetError(f"loop at {c}, code {code}: {e}") from None
-            pm_tab.append((c, code, ic, fcc, pmc))
+        # the recomputed margins must be the bench's own, to its printed digits
+        for (k, n), (fcc, pmc) in got.items():
+            tag = f"c{k}" if n == loopbench.N_DIV else f"n{n}_c{k}"
+            if f"pm_{tag}_deg" not in printed:
+                raise DatasheetError(f"{d}/command.log: no pm_{tag}_deg line")
+            if abs(float(printed[f"pm_{tag}_deg"]) - pmc) > 0.01:
+                raise DatasheetError(f"loop at {c}, N = {n}, code {k}: recomputed PM {pmc:.3f} "
+                                     f"deg, the bench printed {printed[f'pm_{tag}_deg']}")
+        fc, pm = got[(lockbench.CODE, loopbench.N_DIV)]
+        for row, val in (("loop_phase_margin", pm),
+                         ("loop_pm_modes", min(p for _, p in got.values()))):
+            sig = {w: x for w, x, _ in run.values.get(row, [])}.get(c)
+            if sig is None or abs(sig - val) > 0.01:
+                raise DatasheetError(f"loop at {c}: recomputed {row} {val:.3f} deg, the run's "
+                                     f"value is {sig}")
+        loops[c] = {"f": ac4["frequency"], "t": tg, "fc": fc, "pm": pm}
+        # code 1's slewing: the filter's capacitance (Z at the AC run's lowest frequency) charged
+        # from 0 to V_lock by code 1's current
+        f0, z0 = ac4["frequency"][0], ac4["v(vctrl)"][0]
+        c_tot = -1 / (2 * math.pi * f0 * z0.imag)
+        slew[c] = (c_tot, vl, icps[1], c_tot * vl / icps[1])
+        for k in loopbench.CODES:
+            fcc, pmc = got[(k, loopbench.N_DIV)]
+            pm_tab.append((c, k, icps[k], fcc, pmc))
+        for n, k in sorted(loopbench.RECOMMENDED.items()):
+            fcc, pmc = got[(k, n)]
+            ratio_tab.append((c, n, k, fcc, pmc))
     images["loop"] = stage / "datasheet-loop.png"
     plot_loop(loops, images["loop"])
+    modes = json.loads(run.modes_path.read_text())
+    mode_lock = {}
+    for r in modes["results"]:
+        mode_lock[(r["corner"], r["n"], r["code"])] = (r["figures"].get("lock_time_us"),
+                                                      r["record_us"], "error" in r)
+    for c in corners:                       # the main case from this signoff run
+        mode_lock[(c, LOCK_N, lockbench.CODE)] = (
+            {w: x for w, x, _ in run.values.get("lock_time", [])}.get(c), None, False)
 
     # ---- Figure 6: spur spectrum ----
     spectra = {c: read_csv_columns(run.spec / "spur" / c / "spectrum.csv", ["f_offset_hz", "dbc"])
@@ -858,23 +878,36 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
     images["spur"] = stage / "datasheet-spur.png"
     plot_spur(spectra, rowmap["reference_spur"]["max"], f_ref, images["spur"])
 
-    # ---- layout ----
+    # ---- layout: every drawn leaf, its outline from the GDS its own run checked ----
     import gdstk
-    lib = gdstk.read_gds(str(gds))
-    cells = {c.name: c for c in lib.cells}
-    if "cp" not in cells:
-        raise DatasheetError(f"{gds}: no cell cp")
-    (x0, y0), (x1, y1) = cells["cp"].bounding_box()
-    cp_w, cp_h = x1 - x0, y1 - y0
-    cp_area = run.cp_report["figures"].get("cp.area_um2")
-    cp_wire = run.cp_report["figures"].get("cp.wiring_fF")
-    if cp_area is None:
-        raise DatasheetError("the cp run's report.json holds no cp.area_um2")
-    # gdstk stamps each write with the time, so the file's hash changes on every `make layout`;
-    # the cell's outline must still be the one the cp run measured
-    if abs(cp_w * cp_h - cp_area) > 1e-3 * cp_area:
-        raise DatasheetError(f"{gds}: cell cp is {cp_w:.2f} x {cp_h:.2f} um, not the "
-                             f"{cp_area:.0f} um2 the cp run measured: redrawn since that run?")
+    leaf_tab = {}
+    for leaf in LEAVES:
+        lrep = run.leaf_reports[leaf]
+        key = next((k for k in lrep["inputs"] if Path(k).name == f"{leaf}.gds"), None)
+        if key is None:
+            raise DatasheetError(f"the {leaf} run's report.json lists no {leaf}.gds")
+        path = run.root / key
+        if not path.exists():
+            raise DatasheetError(f"{path} is missing (the drawn {leaf}'s GDS)")
+        cells = {c.name: c for c in gdstk.read_gds(str(path)).cells}
+        if leaf not in cells:
+            raise DatasheetError(f"{path}: no cell {leaf}")
+        (x0, y0), (x1, y1) = cells[leaf].bounding_box()
+        area = lrep["figures"].get(f"{leaf}.area_um2")
+        if area is None:
+            raise DatasheetError(f"the {leaf} run's report.json holds no {leaf}.area_um2")
+        # gdstk stamps each write with the time, so the file's hash changes on every `make
+        # layout`; the cell's outline must still be the one its run measured
+        if abs((x1 - x0) * (y1 - y0) - area) > 1e-3 * area:
+            raise DatasheetError(f"{path}: cell {leaf} is {x1 - x0:.2f} x {y1 - y0:.2f} um, not "
+                                 f"the {area:.0f} um2 its run measured: redrawn since that run?")
+        leaf_tab[leaf] = dict(w=x1 - x0, h=y1 - y0, area=area,
+                              wire=lrep["figures"].get(f"{leaf}.wiring_fF"), verdict=lrep["verdict"],
+                              checks={k: lrep["checks"].get(k, {}).get("status", "—")
+                                      for k in ("drc", "lvs", "pex")},
+                              date=run.date(run.leaf_paths[leaf] / "report.json"))
+    cp_w, cp_h, cp_area = leaf_tab["cp"]["w"], leaf_tab["cp"]["h"], leaf_tab["cp"]["area"]
+    cp_wire = leaf_tab["cp"]["wire"]
 
     # ---- divider power ----
     div_log = run.spec / "divider_flow" / MAIN / "command.log"
@@ -893,7 +926,8 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
 
     v = {"curves": curves, "vco_tab": vco_tab, "vco_dev": vco_dev, "ranges": ranges,
          "vlocks": vlocks, "lock_figs": lock_figs, "cpd": cpd, "pfd_dev": pfd_dev, "pfd_common": pfd_common,
-         "pm_tab": pm_tab, "cp_w": cp_w, "cp_h": cp_h, "cp_area": cp_area, "cp_wire": cp_wire,
+         "pm_tab": pm_tab, "ratio_tab": ratio_tab, "slew": slew, "modes": modes,
+         "mode_lock": mode_lock, "leaf_tab": leaf_tab, "cp_w": cp_w, "cp_h": cp_h, "cp_area": cp_area, "cp_wire": cp_wire,
          "p_analog": p_analog, "div_figs": div_figs, "met5": met5_sheet_ohm(),
          "ring_area": ring_area, "pump_area": pump_area, "n_jobs": len(jobs),
          "own_date": datetime.datetime.fromtimestamp(       # the latest run's end (reused or not)
@@ -906,8 +940,9 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
     out.mkdir(parents=True, exist_ok=True)
     for p in list(images.values()) + [stage / "datasheet.md"]:
         shutil.copy(p, out / p.name)
-    if not layout_png.exists():
-        shutil.copy(ROOT / "docs" / "cp-layout.png", layout_png)
+    for leaf in LEAVES:                     # the layout pictures beside it when OUT is not docs/
+        if not (out / f"{leaf}-layout.png").exists():
+            shutil.copy(ROOT / "docs" / f"{leaf}-layout.png", out / f"{leaf}-layout.png")
     print(f"datasheet: wrote {out / 'datasheet.md'} and {len(images)} plots "
           f"in {(time.monotonic() - started) / 60:.1f} min")
     for p in images.values():
@@ -917,7 +952,6 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
 def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     """The markdown; v holds the figures computed in build()."""
     date = run.date()
-    cp_date = run.date(run.cp_path / "report.json")
     desc, diagram = readme_parts()
     consts = bench_constants(cdefs[MAIN]["vdd"])
     vdds = [d["vdd"] for d in cdefs.values()]
@@ -940,11 +974,12 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     add("# HEIPL datasheet: 300 MHz integer-N charge-pump PLL hard macro, SKY130")
     add("")
     origin = f", made by {run.origin}" if run.origin else ""
+    leaves = ", ".join(f"{leaf}.toml (**{x['verdict']}**)" for leaf, x in v["leaf_tab"].items())
     add(f"Generated by `make datasheet` (`python3 -m heipl.datasheet`) from the signoff run of "
-        f"signoff/heipl.toml dated {date}{origin} (verdict **{run.report['verdict']}**), the run of "
-        f"signoff/cp.toml dated {cp_date} (verdict **{run.cp_report['verdict']}**) and its own "
-        "ngspice runs; do not edit, rerun it. signoff writes no date into its report: the dates "
-        "are those of the reports' files.")
+        f"signoff/heipl.toml dated {date}{origin} (verdict **{run.report['verdict']}**), the runs "
+        f"of the drawn leaves' configurations beside it (signoff/{leaves}), the record of "
+        f"`make modes` ({v['modes']['state']}) and its own ngspice runs; do not edit, rerun it. "
+        "signoff writes no date into its report: the dates are those of the reports' files.")
     add("")
 
     # 1
@@ -969,12 +1004,14 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
         add_rows.append([f"`{p}`", d, lvl.format(**fill), fn.format(**fill)])
     L.extend(table(["pin", "direction", "level", "function"], add_rows))
     add("")
-    add("The pump current set by `icp[2:0]` (nominal; the measured currents at codes "
-        f"{', '.join(str(c) for c in dr.ICP_CODES)} are in Section 6.5):")
+    add("The pump current set by `icp[2:0]` (nominal; the measured currents at every code are in "
+        "Section 6.5), and the filter's R1 at each code (the level it is set to at tt, "
+        "circuits/lpf.spice):")
     add("")
     codes = list(range(8))
     L.extend(table(["code"] + [str(c) for c in codes],
-                   [["Icp (µA)"] + [str(ICP_UNIT_UA * (c if c else 8)) for c in codes]]))
+                   [["Icp (µA)"] + [str(ICP_UNIT_UA * (c if c else 8)) for c in codes],
+                    ["R1 (kΩ)"] + [R1_LEVELS_KOHM[c] for c in codes]]))
     add("")
 
     # 3
@@ -1012,11 +1049,11 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     add("")
     L.extend(tab)
     add("")
-    add("Sources: *extracted*: the charge pump (with its op-amp and follower) is simulated from "
-        "its extracted netlist (Magic, capacitance only) and every other block of the bench from "
-        "its schematic; *schematic*: every block from its schematic; *model*: a figure of the "
-        "loop's linear model (loop_phase_margin, from the loop bench's block runs) or of the "
-        "real-number model; *logic* and *flow*: the divider's RTL bench and its OpenROAD flow.")
+    add("Sources: *extracted*: every block of the bench is simulated from its extracted netlist "
+        "(Magic, capacitance only); *model*: a figure of the loop's linear model "
+        "(loop_phase_margin and loop_pm_modes, from the loop bench's block runs on the extracted "
+        "leaves) or of the real-number model; *logic* and *flow*: the divider's RTL bench and its "
+        "OpenROAD flow.")
     add("")
     if opened:
         add("Open items, each with the first sentence of its reason on the open list "
@@ -1039,7 +1076,7 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     L.extend(table(["part", "power", "run"], [
         [f"analog blocks ({', '.join(lockbench.CELLS)}) and the bench's bias current",
          f"{run.shown('power', MAIN)} mW", f"lock bench at {MAIN}, mean over the last {lockdetect.WINDOW} "
-         f"reference cycles, pump extracted; {run.caption('bench lock')}"],
+         f"reference cycles, every leaf extracted; {run.caption('bench lock')}"],
         ["divider (sky130_fd_sc_hd)", f"{shown(p_div_txt)} mW",
          f"divider_flow bench, its flow's power at {lim(f_out / 1e6)} MHz; {run.caption('bench divider_flow')}"],
         ["total", qty(p_an + p_div, "mW"), ""],
@@ -1054,8 +1091,8 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     lo_row, hi_row = rowmap["vco_low_end"], rowmap["vco_high_end"]
     add(f"![VCO tuning]({images['vco'].name})")
     add("")
-    add(f"*Figure {fig_no['vco']}. Output frequency against the control voltage, v2i + vco + buf "
-        f"into {consts['cload']}, schematic, at each corner's process, supply and R/C corner and "
+    add(f"*Figure {fig_no['vco']}. Output frequency against the control voltage, the vco leaf "
+        f"(V2I, ring and buffer) into {consts['cload']}, extracted, at each corner's process, supply and R/C corner and "
         f"at {', '.join(lim(t) for t in dr.VCO_TEMPS)} °C. make datasheet's own ngspice run, VCO "
         f"tuning ({len(v['curves'])} runs, one copy every {lim(dr.VCO_STEP)} V), on the cells of "
         f"the {run.caption('bench vco')}. The rows ask at most {lim(lo_row['max'])} MHz at "
@@ -1081,7 +1118,7 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     add(f"![lock transient]({images['lock'].name})")
     add("")
     add(f"*Figure {fig_no['lock']}. Lock from enable at {MAIN}, N = {LOCK_N}, {lim(f_out / LOCK_N / 1e6)} MHz "
-        f"reference, pump code {lockbench.CODE}, whole circuit on transistors with the pump "
+        f"reference, pump code {lockbench.CODE}, whole circuit on transistors with every leaf "
         f"extracted: vctrl, and the output frequency counted over each feedback cycle; dashed, "
         f"the real-number model's vctrl and frequency. {run.caption(f'bench lock at {MAIN}')} "
         "(lock.raw and model.csv).*")
@@ -1144,34 +1181,83 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
                     for c in corners]))
     add("")
 
-    add("### 6.5 Loop gain and phase margin")
+    add("### 6.5 Loop gain and phase margin, per pump code and divide ratio")
     add("")
     add(f"![loop gain]({images['loop'].name})")
     add("")
     add(f"*Figure {fig_no['loop']}. Open-loop gain T(f) = (Icp / 2π) Z H (2π Kvco / s) / N "
         f"exp(−s T_ref / 2) at each corner, N = {loopbench.N_DIV}, code {lockbench.CODE}, recomputed "
-        "with the loop bench's "
-        "functions from its files (Kvco and V_lock from its fine VCO run, Z(s) and the V2I's "
-        f"transfer from its AC run, Icp from its pump run). {run.caption('bench loop')}.*")
+        "with the loop bench's functions from its files (Kvco and V_lock from its fine VCO run, "
+        "Z(s) and the V2I's transfer from its AC run, Icp from its pump run). "
+        f"{run.caption('bench loop')}.*")
     add("")
-    add("Phase margin and crossover per pump code and corner. Icp at codes "
-        f"{', '.join(str(c) for c in dr.ICP_CODES)} from make datasheet's own ngspice runs of the "
-        "loop bench's pump deck (up only and down only, output at the bench's V_lock, extracted "
-        "pump); Z(s), H and Kvco are the code-4 run's for every code:")
+    add("R1 follows the pump code, so each code has its own Z(s): the loop bench runs the AC deck "
+        "and the pump deck (up only and down only, output at V_lock) at every code, on the "
+        "extracted leaves, and the margins below are recomputed from those files and agree with "
+        f"the bench's printed figures. {run.caption('bench loop')}. Lock time per code: "
+        f"`make modes` at {MAIN} ({v['modes']['state']}, started {v['modes']['started']}; "
+        f"docs/modes.md), and code {lockbench.CODE} from the signoff run's lock bench.")
     add("")
-    L.extend(table(["corner", "code", "Icp", "fc", "phase margin"],
-                   [[c, str(code), qty(ic * 1e6, 'uA'), qty(fcc / 1e6, 'MHz', 3),
-                     qty(pmc, 'deg', 3)] for c, code, ic, fcc, pmc in v["pm_tab"]]))
+    ml = v["mode_lock"]
+
+    def lock_txt(key):
+        t, rec, err = ml.get(key, (None, None, False))
+        if err:
+            return "run failed"
+        if t is None:
+            return "not run" if key not in ml else f"no lock in {lim(rec)} µs"
+        return qty(t, "us", 3)
+    rows_c = []
+    for k in loopbench.CODES:
+        cells = [str(k)]
+        for c in corners:
+            ic, fcc, pmc = next((r[2], r[3], r[4]) for r in v["pm_tab"] if r[0] == c and r[1] == k)
+            cells.append(f"{num(ic * 1e6, 3)} µA, {num(fcc / 1e6, 3)} MHz, {num(pmc, 3)}°")
+        cells.append(lock_txt((MAIN, loopbench.N_DIV, k)))
+        rows_c.append(cells)
+    add(f"At N = {loopbench.N_DIV} (50 MHz reference): Icp, crossover and phase margin at each "
+        f"corner, and the lock time at {MAIN}:")
     add("")
-    lp = rowmap["loop_phase_margin"]
-    worst_pm = min(v["pm_tab"], key=lambda r: r[4])
-    below = [r for r in v["pm_tab"] if r[1] != lockbench.CODE and r[4] < lp["min"]]
-    others = [r for r in v["pm_tab"] if r[1] != lockbench.CODE]
-    add(f"The row loop_phase_margin (≥ {lim(lp['min'])}°) holds code {lockbench.CODE} only; over "
-        f"the codes the lowest margin is {qty(worst_pm[4], 'deg', 3)} at code {worst_pm[1]}, "
-        f"{worst_pm[0]}, and {len(below)} of the {len(others)} corner and code pairs outside "
-        f"code {lockbench.CODE} have less than {lim(lp['min'])}°: the filter is set for code "
-        f"{lockbench.CODE}, and the crossover moves with Icp away from its zero.")
+    L.extend(table(["code"] + [f"{c}: Icp, fc, PM" for c in corners] + [f"lock, {MAIN}"], rows_c))
+    add("")
+    rows_n = []
+    for n, k in sorted(loopbench.RECOMMENDED.items()):
+        cells = [str(n), f"{num(f_out / n / 1e6, 4)} MHz", str(k)]
+        for c in corners:
+            fcc, pmc = next((r[3], r[4]) for r in v["ratio_tab"] if r[0] == c and r[1] == n)
+            cells.append(f"{num(fcc / 1e6, 3)} MHz, {num(pmc, 3)}°")
+        cells.append(" / ".join(lock_txt((c, n, k)) for c in corners))
+        rows_n.append(cells)
+    add("Each divide ratio at its recommended code (HEIPL architecture, \"Loop design point and "
+        "budgets\"): crossover and phase margin at each corner, and the lock time at "
+        f"{' / '.join(corners)}:")
+    add("")
+    L.extend(table(["N", "reference", "code"] + [f"{c}: fc, PM" for c in corners] + ["lock"],
+                   rows_n))
+    add("")
+    lp, lm = rowmap["loop_phase_margin"], rowmap["loop_pm_modes"]
+    worst = min(v["pm_tab"] + [(c, k, None, fcc, pmc) for c, n, k, fcc, pmc in v["ratio_tab"]],
+                key=lambda r: r[4])
+    add(f"The row loop_phase_margin (≥ {lim(lp['min'])}°) holds code {lockbench.CODE} at N = "
+        f"{loopbench.N_DIV}; the project's row loop_pm_modes (≥ {lim(lm['min'])}°) the lowest of "
+        f"all these margins, {qty(worst[4], 'deg', 3)} at code {worst[1]}, {worst[0]}.")
+    add("")
+    sl = v["slew"]
+    cmin = min(x[0] for x in sl.values())
+    late = [(c, n, k, t) for (c, n, k), (t, _, err) in sorted(ml.items(), key=str)
+            if not err and t is not None and t > LOCK_LIMIT_US]
+    none = [(c, n, k) for (c, n, k), (t, _, err) in sorted(ml.items(), key=str) if not err and t is None]
+    late_txt = ("In `make modes`, " + "; ".join(
+        [f"N = {n}, code {k} at {c} locks after {qty(t, 'us', 3)}" for c, n, k, t in late] +
+        [f"N = {n}, code {k} at {c} does not lock within its record" for c, n, k in none]) + "."
+                if late or none else "Every pair of `make modes` locks within 3 µs.")
+    add("Code 1 cannot lock within the specification's 3 µs: from enable its "
+        f"{num(min(x[2] for x in sl.values()) * 1e6, 3)}–{num(max(x[2] for x in sl.values()) * 1e6, 3)} "
+        f"µA charge the filter's {num(cmin * 1e12, 3)}–{num(max(x[0] for x in sl.values()) * 1e12, 3)} pF "
+        f"(Z at the loop bench's lowest frequency) to V_lock in "
+        f"{num(min(x[3] for x in sl.values()) * 1e6, 3)}–{num(max(x[3] for x in sl.values()) * 1e6, 3)} µs "
+        f"over the corners, before its phase can settle. " + late_txt +
+        " The lock time of every pair is in docs/modes.md.")
     add("")
 
     add("### 6.6 Reference spur")
@@ -1189,23 +1275,33 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
             + f" (limit ≤ {lim(rowmap['reference_spur']['max'])} dBc).")
         add("")
 
-    add("### 6.7 Layout of the charge pump")
+    add("### 6.7 Layout")
     add("")
-    add("![layout of cp](cp-layout.png)")
+    lt = v["leaf_tab"]
+    total = sum(x["area"] for x in lt.values())
+    add("Every leaf is drawn by its own short script (layout/NAME.py) and signed off alone by "
+        "signoff/NAME.toml (Magic and KLayout DRC, netgen LVS, capacitance extraction and its "
+        "row); the pictures are made by `make layout-plot` from the GDS those runs checked.")
     add("")
-    drc = {c: run.cp_report["checks"].get(c, {}).get("status", "—") for c in ("drc", "lvs", "pex")}
-    add(f"*Figure {fig_no['layout']}. Cell `cp` (the pump with its op-amp and follower), "
-        f"{num(v['cp_w'])} × {num(v['cp_h'])} µm, drawn by layout/cp.py; picture made by `make "
-        f"layout-plot` from the GDS that the signoff run of signoff/cp.toml ({cp_date}) "
-        "checked.*")
+    L.extend(table(["leaf", "what", "size", "area", "wiring", "DRC / LVS / extraction",
+                    "verdict", "run"],
+                   [[f"`{leaf}`", LEAF_WORDS[leaf], f"{num(x['w'], 4)} × {num(x['h'], 4)} µm",
+                     f"{num(x['area'], 5)} µm²",
+                     "—" if x["wire"] is None else f"{num(x['wire'], 4)} fF",
+                     " / ".join(x["checks"][k] for k in ("drc", "lvs", "pex")), x["verdict"],
+                     f"signoff run signoff/{leaf}.toml ({x['date']})"] for leaf, x in lt.items()]))
     add("")
-    add(f"The same run: area {num(v['cp_area'], 5)} µm², DRC {drc['drc']}, LVS {drc['lvs']}, "
-        f"extraction {drc['pex']}" + (f" with {num(v['cp_wire'], 4)} fF of wiring capacitance"
-                                      if v['cp_wire'] is not None else "") +
-        f". The pump alone takes {num(v['cp_area'] / 1e6 / MACRO_BUDGET_MM2 * 100, 3)} % of the "
-        f"plan's {lim(MACRO_BUDGET_MM2)} mm² for the whole macro (HEIPL architecture, \"Loop "
-        "design point and budgets\"); the other blocks are not drawn yet.")
+    add(f"The leaves take {num(total, 5)} µm² ({num(total / 1e6, 3)} mm²) against the plan's "
+        f"{lim(MACRO_BUDGET_MM2)} mm² for the whole macro (HEIPL architecture, \"Floorplan and "
+        "drawing\"); the top level is not drawn yet.")
     add("")
+    for i, leaf in enumerate(LEAVES):
+        x = lt[leaf]
+        add(f"![layout of {leaf}]({leaf}-layout.png)")
+        add("")
+        add(f"*Figure {fig_no['layout']}{'abcde'[i]}. Cell `{leaf}`, {LEAF_WORDS[leaf]}, "
+            f"{num(x['w'], 4)} × {num(x['h'], 4)} µm, drawn by layout/{leaf}.py.*")
+        add("")
 
     # 7
     add("## 7. Why the published LC VCO became a ring")
@@ -1301,10 +1397,15 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
         ["`signoff run signoff/heipl.toml`", date,
          f"every row and the benches lock, loop, cp, pfd_cp, vco, spur, divider_flow "
          f"(spec checks {num(spec_s / 60, 3)} min)" if spec_s else "every row"],
-        ["`signoff run signoff/cp.toml`", cp_date, "the drawn pump: DRC, LVS, extraction, area"],
+        *[[f"`signoff run signoff/{leaf}.toml`", x["date"],
+           f"the drawn {leaf}: DRC, LVS, extraction, area and its row"]
+          for leaf, x in v["leaf_tab"].items()],
+        ["`make modes`", v["modes"]["started"],
+         f"the lock at every code (N = 6, tt) and every ratio at its recommended code "
+         f"({v['modes']['state']})"],
         ["make datasheet's own ngspice runs", v["own_date"],
-         f"{v['n_jobs']} runs: VCO tuning, pump currents, PFD and pump transfer, pump current "
-         f"per code (build folder {v['workdir_name']})"],
+         f"{v['n_jobs']} runs: VCO tuning, pump currents, PFD and pump transfer (build folder "
+         f"{v['workdir_name']})"],
     ]))
     add("")
     return "\n".join(L) + "\n"
@@ -1316,11 +1417,16 @@ def main() -> int:
     ap.add_argument("--out", required=True, help="folder for datasheet.md and its plots (docs)")
     ap.add_argument("--build", default=None, help="folder of the own runs (build/datasheet)")
     ap.add_argument("--rerun", action="store_true", help="run every own ngspice run again")
+    ap.add_argument("--modes", default=str(ROOT / "build" / "modes" / "modes.json"),
+                    help="the record of make modes (lock time per code and ratio)")
+    ap.add_argument("--jobs", type=int, default=dr.WORKERS, help="own ngspice runs at once")
     ap.add_argument("--origin", default="",
                     help="what made the signoff run, e.g. 'bash .ci/run on a clean clone of C'")
     args = ap.parse_args()
     run = Run(Path(args.run).resolve())
     run.origin = args.origin
+    run.modes_path = Path(args.modes).resolve()
+    dr.WORKERS = max(1, args.jobs)
     out = Path(args.out).resolve()
     workdir = Path(args.build).resolve() if args.build else ROOT / "build" / "datasheet"
     try:

@@ -4,7 +4,7 @@
           started from its node held low at the operating point), one copy a control voltage
           from 0 to VDD in 0.1 V steps (and VDD itself), at each corner's process, supply and
           resistor/capacitor corner and at -40, 27 and 125 C; models from heipl.kit.header_for,
-          the schematic cells of the signoff run's vco folder.
+          the cells (the extracted vco) of the signoff run's vco folder.
           Frequency of each copy from the rising VDD/2 crossings of clk_out between 30 and 70 ns
           (heipl.loopbench), each settled (its two halves within 0.5 %).
   cp      the extracted pump of the signoff run (header lines and cells.spice of its
@@ -15,13 +15,11 @@
           spec/pfd_cp/CORNER/ folder) at fixed phase offsets from -1 to +1 ns, output held at
           VDD/2, 50 MHz reference: net charge per reference cycle over cycles 3-5, as
           benches/pfd_cp.sp measures it.
-  icp     the loop bench's icp deck (two pumps, up only and down only, output at the coarse
-          V_lock the loop bench used) at pump codes 1, 4 and 0, on the loop folder's cells
-          (extracted pump); models from heipl.kit.header_for.
 
 Each run has its own folder under the build folder (build/datasheet/ by default), with the
 deck (run.sp), its header and cells, a .spiceinit with signoff's settings (one thread) and
-run.log. At most two ngspice runs at once. A folder whose deck, header and cells are unchanged
+run.log; every run uses KLU, as signoff's runs of the extracted leaves do. At most WORKERS
+ngspice runs at once (two unless --jobs says otherwise). A folder whose deck, header and cells are unchanged
 and whose output exists is reused (its stamp file holds their hash); --rerun runs all again.
 """
 from __future__ import annotations
@@ -48,8 +46,7 @@ CP_READ = 20e-9                 # read this long before a step ends
 PFD_OFFSETS_PS = (-1000, -500, -250, -100, 0, 100, 250, 500, 1000)
 PFD_WINDOW = (45e-9, 105e-9)    # cycles 3-5 of the 50 MHz reference, as benches/pfd_cp.sp
 PFD_CYCLES = 3
-ICP_CODES = (1, 4, 0)           # the codes of the op-amp and follower rows: 10, 40, 80 uA
-WORKERS = 2                     # at most two ngspice runs at once
+WORKERS = 2                     # ngspice runs at once (make datasheet JOBS=N sets it)
 
 
 class RunError(RuntimeError):
@@ -115,7 +112,7 @@ def run_job(job: Job, build: Path, rerun: bool) -> tuple[Path, str]:
 
 
 def run_all(jobs: list[Job], build: Path, rerun: bool) -> dict[str, Path]:
-    """Run the jobs, two at a time, in the order given (longest first); stop on any failure."""
+    """Run the jobs, WORKERS at a time, in the order given (longest first); stop on any failure."""
     out = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         futs = [(j, ex.submit(run_job, j, build, rerun)) for j in jobs]
@@ -168,6 +165,7 @@ def vco_job(corner: dict, temp: float, cells: Path) -> Job:
         raise RunError(f"{cells} is missing (the signoff run's vco cells)")
     header = kit.header_for(f"{corner['name']} at {temp:g} C", corner["process"], temp,
                             corner["vdd"], corner.get("res", "nom"), corner.get("cap", "nom"))
+    header += ".options klu\n"          # the extracted core's coupling capacitors (signoff's runs use it)
     deck = deck_vco(corner["vdd"], vco_voltages(corner["vdd"]))
     return Job(name, deck, {"header.spice": header, "cells.spice": cells.read_text()},
                "tune.raw", f"VCO tuning at {corner['name']}, {temp:g} C")
@@ -305,43 +303,3 @@ def pfd_cp_measure(folder: Path) -> tuple[np.ndarray, np.ndarray]:
                              [np.interp(PFD_WINDOW[1], t, y)]))
         q.append(np.trapezoid(ys, ts) / PFD_CYCLES)
     return np.array(PFD_OFFSETS_PS) * 1e-12, np.array(q)
-
-
-# ---- pump current at the loop's lock point, per code ----
-
-def code_bits(code: int) -> tuple[str, str, str]:
-    """icp0, icp1, icp2 levels ('hi'/'lo') of a pump code."""
-    return tuple("hi" if (code >> b) & 1 else "lo" for b in (0, 1, 2))
-
-
-def icp_job(corner: dict, code: int, loop_folder: Path) -> Job:
-    cells = loop_folder / "cells.spice"
-    icp_sp = loop_folder / "icp.sp"
-    for p in (cells, icp_sp):
-        if not p.exists():
-            raise RunError(f"{p} is missing (the signoff run's loop bench)")
-    m = re.search(r"^vo vo 0 (\S+)\s*$", icp_sp.read_text(), re.M)
-    if not m:
-        raise RunError(f"{icp_sp}: no 'vo vo 0 V' line (the coarse V_lock)")
-    vlock = float(m.group(1))
-    header = kit.header_for(corner["name"], corner["process"], corner["temp"], corner["vdd"],
-                            corner.get("res", "nom"), corner.get("cap", "nom"))
-    deck = loopbench.deck_icp(Path("header.spice"), Path("cells.spice"), corner["vdd"], vlock)
-    b0, b1, b2 = code_bits(code)
-    for inst in ("ibu", "ibd"):
-        old = f" lo lo hi hi {inst} "
-        if deck.count(old) != 1:
-            raise RunError(f"the loop bench's icp deck changed: '{old.strip()}' not found once")
-        deck = deck.replace(old, f" {b0} {b1} {b2} hi {inst} ")
-    deck = deck.replace("code 4, up only", f"code {code}, up only")
-    return Job(f"icp/{corner['name']}_code{code}", deck,
-               {"header.spice": header, "cells.spice": cells.read_text()}, "icp.raw",
-               f"pump current at {corner['name']}, code {code}")
-
-
-def icp_measure(folder: Path) -> tuple[float, float]:
-    """(Iup, Idn) in A, settled, as the loop bench measures them."""
-    try:
-        return loopbench.measure_icp(folder / "icp.raw")
-    except loopbench.LoopError as e:
-        raise RunError(f"pump current in {folder}: {e}") from None

@@ -28,6 +28,11 @@ after the transistor run, the model from the same start, judged by the same lock
 
 and it leaves model.csv (t_s, vctrl_v, f_mhz: the model's record, 1 ns apart) for the datasheet.
 
+With --code K the pump runs at code K (the filter's R1 follows it); with --disturb (make relock) the
+loop is disturbed while locked (schedule()) and each segment of the record is judged by the lock
+definition from the end of its disturbance: lock_time_us for the first lock and relock_us, or
+relock1_us and relock2_us for the N and code steps there and back.
+
 Figures that need lock (lock_time_us, spo_ps) are not printed without it, and the bench says so.
 While ngspice runs, the bench prints the simulated time every 0.25 us with the wall time, and it
 ends with one line that says whether the lock meets the specification's 3 us.

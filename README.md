@@ -20,72 +20,81 @@ synthesisable SystemVerilog that enters the transistor run through ngspice's d_c
    │                     └───────┘                                                  │
    └──────────── fb ◄────[ divider ÷N, n[3:0], RTL: d_cosim/Verilator ]◄────────────┘
 ```
-Drawn and extracted: pfd, cp, vco (V2I, ring and buffer in one leaf) and bias; lpf is a schematic
-until its redesign draws it.
+Every analog leaf is drawn and extracted: pfd, cp, vco (V2I, ring and buffer in one leaf), bias and
+lpf (C1–R1 ‖ C2 with R1 following the pump code).
 
 ## Results
 
-Made by one run of `bash .ci/run` on a clean clone of commit c18a508 (2026-12-21, pinned to two of
-the machine's eight cores with `taskset -c 0,1`; 3344 s in all, 6,447 CPU-seconds; pytest 49
-passed), from spec/table.md and spec/values.csv of that run; a run of the same commit on four cores
-(`taskset -c 4-7`) beside it wrote the same values.csv and leaf figures (2137 s, 6,816 CPU-seconds);
-rows in the limits' order, worst value over corners and temperatures and where. Four of the five
-leaves are drawn: the PFD, the pump, the VCO core and the bias, each signed off alone by its own
-configuration (DRC, LVS, extraction and its row) and simulated extracted in every bench of
-signoff/heipl.toml; the loop filter is a schematic until its redesign (architecture, step 6), so
-signoff calls every row whose bench holds it "met on the schematic". **Every binding row of the
-specification is met at every corner with the four leaves extracted**, and so are the two stretch
-rows (static phase offset and the lock at N = 5). signoff/cp.toml, vco.toml and bias.toml end
-in **SIGNOFF PASS**; pfd.toml (pfd_reset), lpf.toml (no layout yet) and heipl.toml (match_settling)
-end in SIGNOFF OPEN, each failure on signoff/pending with its reason, which is not a sign-off. All
-five planted faults were caught: the op-amp's inputs swapped (cp_mismatch), C2 five times too large
-(loop margin), the terminal count one clock early (divider_bench), a missing contact in the drawn
-pump (cp:lvs) and a ring stage's load capacitor left out of the drawn VCO (vco:lvs).
+Made by one run of `bash .ci/run` on a clean clone of commit 11c30fe (2026-12-21, pinned to two of
+the machine's eight cores with `taskset -c 0,1`, with `make modes` and `make relock` running on the
+other six; 2323 s in all, 4,409 CPU-seconds; pytest 53 passed), from spec/table.md and
+spec/values.csv of that run; rows in the limits' order, worst value over corners and temperatures
+and where. All five leaves are drawn, each signed off alone by its own configuration (DRC, LVS,
+extraction and its row) and simulated extracted in every bench of signoff/heipl.toml, so every row
+is judged on the whole extracted macro. **Every binding row of the specification is met at every
+corner with every leaf extracted**, and so are the two stretch rows (static phase offset and the
+lock at N = 5) and the project's new row loop_pm_modes (every pump code a stable loop).
+signoff/cp.toml, vco.toml, bias.toml and lpf.toml end in **SIGNOFF PASS**; pfd.toml (pfd_reset)
+and heipl.toml (match_settling) end in SIGNOFF OPEN, each failure on signoff/pending with its
+reason, which is not a sign-off. All five planted faults were caught: the op-amp's inputs swapped
+(cp_mismatch), C2 five times too large (loop margin, the drawn filter redrawn), the terminal count
+one clock early (divider_bench), a missing contact in the drawn pump (cp:lvs) and a ring stage's
+load capacitor left out of the drawn VCO (vco:lvs).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| lock_time (N = 6, 50 MHz) | ≤ 3 µs | 2.09 µs (tt 1.87, ff 1.49) | ss_1v62_m40 | met (four leaves extracted, filter schematic) |
-| lock_time_typical | ≤ 3 µs | 1.87 µs | tt_1v80_27 | met (four leaves extracted) |
+| lock_time (N = 6, 50 MHz) | ≤ 3 µs | 2.35 µs (tt 2.07, ff 1.73) | ss_1v62_m40 | met (every leaf extracted) |
+| lock_time_typical | ≤ 3 µs | 2.07 µs | tt_1v80_27 | met (every leaf extracted) |
 | vco_low_end, f at 0.5 V | ≤ 270 MHz | 150.4 MHz | ff_1v98_125, 125 °C | met (vco extracted) |
 | vco_high_end, f at VDD − 0.5 V | ≥ 330 MHz | 350.6 MHz | ss_1v62_m40, −40 °C | met (vco extracted; also vco.toml, the core alone) |
 | cp_mismatch, code 4, 0.5…VDD − 0.5 V | ≤ 3 % | 0.360 % (tt 0.228, ss 0.321) | ff_1v98_125 | met (extracted) |
 | cp_mismatch_random, 30 fixed-seed samples | ≤ 3 % | 1.031 % | tt_1v80_27, sample 4 | met (extracted) |
 | opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 60.0° (tt 68.6, ss 75.6) | ff_1v98_125 | met (extracted) |
 | follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° (tt 86.5, ss 87.2) | ff_1v98_125 | met (extracted) |
-| loop_phase_margin | ≥ 50° | 53.8° (tt 56.1, ss 58.8) | ff_1v98_125 | met (four leaves extracted) |
-| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −90.6 dBc (tt −96.5, ff −91.0) | ss_1v62_m40 | met (model, four leaves extracted) |
-| power, locked, tt | ≤ 4.5 mW | 1.386 mW | tt_1v80_27 | met (four leaves extracted) |
-| model_agreement, lock time | ≤ 20 % | 12.1 % (tt 3.21, ss 2.87) | ff_1v98_125 | met (model against transistors) |
+| loop_phase_margin, code 4 | ≥ 50° | 56.9° (tt 57.9, ss 61.1) | ff_1v98_125 | met (every leaf extracted) |
+| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −88.7 dBc (tt −94.9, ff −89.6) | ss_1v62_m40 | met (model, every leaf extracted) |
+| power, locked, tt | ≤ 4.5 mW | 1.387 mW | tt_1v80_27 | met (every leaf extracted) |
+| model_agreement, lock time | ≤ 20 % | 3.40 % (tt 0.97, ff 0.00) | ss_1v62_m40 | met (model against transistors) |
 | divider_bench (Verilator, 4000 periods) | 0 failures | 0 | — | met (RTL) |
 | divider_reset (Icarus, clock held through reset) | 0 unknown | 0 | — | met (RTL) |
 | divider_routing (ORFS sky130hd) | 0 violations | 0 | — | met (flow) |
 | divider_setup, worse of 330 and 500 MHz | ≥ 0 ns | +0.172 ns (330 MHz: +1.128) | 500 MHz, ss_n40C_1v60 | met (flow, 5 % derate) |
 | divider_hold | ≥ 0 ns | +0.064 ns | ff_n40C_1v95 | met (flow, 5 % derate) |
-| static_phase_offset (stretch) | ±30 ps | +20.6 ps (tt +13.3, ss −9.3) | ff_1v98_125 | met (four leaves extracted) |
-| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 1.892 µs | tt_1v80_27 | met (four leaves extracted) |
+| static_phase_offset (stretch) | ±30 ps | +21.3 ps (tt +17.3, ss +1.3) | ff_1v98_125 | met (every leaf extracted) |
+| lock_time_n5 (stretch, N = 5, 60 MHz) | ≤ 3 µs | 2.075 µs | tt_1v80_27 | met (every leaf extracted) |
 | vco_ceiling (project's row), f at VDD | ≤ 500 MHz | 473.4 MHz | ff_1v98_125, −40 °C | met (vco extracted) |
+| loop_pm_modes (project's row): every code at N = 6, each N = 4…8 at its recommended code | ≥ 50° | 52.2° at code 0 (tt 52.3, ss 56.8) | ff_1v98_125 | met (every leaf extracted) |
 | pfd_cp_gain (project's row) | 36–44 µA | 43.85 µA (ss 43.63, ff 43.45) | tt_1v80_27 | met (pump and PFD extracted) |
 | pfd_cp_offset (project's row) | ±30 ps | −8.7 ps (tt −0.6, ff +7.8) | ss_1v62_m40 | met (pump and PFD extracted) |
-| match_settling (project's row) | ≤ 0.3 µs | 0.420 µs (tt 0.359, ss −0.081) | ff_1v98_125 | unmet at tt and ff (open) |
+| match_settling (project's row) | ≤ 0.3 µs | 0.902 µs (ss −0.362, ff 0.359) | tt_1v80_27 | unmet at tt and ff (open) |
 | pfd_reset (project's row; pfd.toml) | 120–200 ps | 497 ps (tt 341, ff 286) | ss_1v62_m40 | unmet (open) |
 | bias_match (project's row; bias.toml) | ≤ 2 % | 0.880 % (tt 0.740, ff 0.694) | ss_1v62_m40 | met (extracted) |
-| lpf_discharge (project's row; lpf.toml) | ≤ 2 µs | 0.923 µs (tt 0.883, ss 0.880) | ff_1v98_125 | met on the schematic (not drawn yet: open) |
+| lpf_discharge (project's row; lpf.toml) | ≤ 2 µs | 1.080 µs (tt 0.951, ss 0.909) | ff_1v98_125 | met (extracted) |
 
-Same run: model_lock_time_us 1.81 / 2.15 / 1.67 µs against 1.87 / 2.09 / 1.49 µs on transistors;
-acquisition_us 1.27 / 1.45 / 1.13 µs and match_us 1.63 / 1.37 / 1.55 µs at tt / ss / ff; 84k / 82k /
-87k time points a lock run over its 2.8 µs record (76k at N = 5 over 2.5 µs); the divider's power
-0.298 mW at 300 MHz (its flow, typical Liberty) beside the analog 1.386 mW. power_mw is averaged
+Same run: model_lock_time_us 2.05 / 2.43 / 1.73 µs against 2.07 / 2.35 / 1.73 µs on transistors;
+acquisition_us 0.69 / 1.43 / 1.13 µs and match_us 1.59 / 1.07 / 1.49 µs at tt / ss / ff; 85k / 82k /
+88k time points a lock run over its 2.8 µs record (76k at N = 5 over 2.5 µs); the divider's power
+0.298 mW at 300 MHz (its flow, typical Liberty) beside the analog 1.387 mW. power_mw is averaged
 over the run's last 16 reference cycles, locked, and holds the analog blocks and the bench's 10 µA
-bias only (d_cosim draws none). The schematic has 212 MOSFETs; the simulated netlist of a lock run
-has 338 MOSFET instances, since each finger of a drawn device is its own (pump 181, VCO core 89,
-PFD 52, bias 12 with its dummies, filter 4). CI's time (review B-7): the two-core run above took 56
-minutes (the plan's budget 80; CI stops at 120), with the four-core run beside it for 36 of them;
-the four-core run took 36 minutes, and a run of 528512c (the same circuits) on all eight cores 22 minutes (1330 s, 7,159 CPU-seconds; budget 45). Before the cut, a68cc91 took 3183 s
-and 14,478 CPU-seconds on six cores, and bdc3acd 126 minutes pinned to two. What cut it: KLU for
-every simulation of an extracted leaf (the leaves' coupling capacitors had filled Sparse 1.3's
-matrix; the same figures in about a third less time), the model's Kvco decks with fewer and
-shorter copies, and one VCO copy for the drawn core's own row (docs/design-notes.md, "CI time with
-the leaves drawn").
+bias only (d_cosim draws none). The schematic has 243 MOSFETs; the simulated netlist of a lock run
+has 378 MOSFET instances, since each finger of a drawn device is its own (pump 181, VCO core 89,
+PFD 52, bias 12 with its dummies, filter 44). CI's time (review B-7): the two-core run above took 39
+minutes (the plan's budget 80; CI stops at 120); FINAL8CORE. What cut it from 126 minutes pinned
+to two (bdc3acd): KLU for every simulation of an extracted leaf (the leaves' coupling capacitors
+had filled Sparse 1.3's matrix; the same figures in about a third less time), the model's Kvco
+decks with fewer and shorter copies, and one VCO copy for the drawn core's own row
+(docs/design-notes.md, "CI time with the leaves drawn").
+
+### Pump codes, divide ratios and relock
+
+R1 follows the pump code in four levels (19.2, 10.7, 8.2 and 6.1 kΩ at tt for codes 1, 2–3, 4–5 and
+6, 7, 0), switched at its grounded end (docs/design-notes.md, "Loop filter following the code"). The
+loop bench takes the filter's impedance and the pump current at every code: the lowest margin over
+the eight codes at N = 6 and N = 4…8 at their recommended codes (3, 3, 4, 4, 3) is 52.3 / 56.8 /
+52.2° at tt / ss / ff, at code 0, and every code at every ratio keeps at least 50° (docs/modes.md).
+`make modes` and `make relock` run the lock bench on the extracted macro at the other ratios and
+codes and after disturbances while locked; their results, failures included, are in docs/modes.md:
+MODESUMMARY
 
 ### The drawn leaves
 
@@ -95,16 +104,18 @@ the leaves drawn").
 | vco (V2I, ring, buffer) | layout/vco.py | 48.4 × 121.8 µm | 5,897 µm² | 524 fF | vco_high_end 350.6 MHz (≥ 330): PASS |
 | pfd | layout/pfd.py | 37.8 × 14.9 µm | 562 µm² | 111 fF | pfd_reset 341 / 497 / 286 ps (120–200): open |
 | bias | layout/bias.py | 32.1 × 26.3 µm | 843 µm² | 42 fF | bias_match 0.880 % (≤ 2 %): PASS |
-| **sum of the four** | | | **66,875 µm²** | **5,323 fF** | |
+| lpf (C1, C2, R1, switches, decoder) | layout/lpf.py | 126.7 × 150.9 µm | 19,119 µm² | 1,724 fF | lpf_discharge 1.080 µs (≤ 2 µs): PASS |
+| **sum of the five** | | | **85,995 µm²** | **7,047 fF** | |
 
-The figures are each configuration's in the same CI run (area_um2, wiring_fF). The four leaves take
-0.067 mm² against the plan's 0.06 mm² for the whole macro: the pump alone takes 0.060 mm², and the
-VCO core came out at 48 × 122 µm against a 50 × 50 µm estimate (its rows are drawn for short ring
-nodes, not for area); compaction is left until every block is drawn.
+The figures are each configuration's in the same CI run (area_um2, wiring_fF). The five leaves take
+0.086 mm² against the plan's 0.06 mm² for the whole macro: the pump takes 0.060 mm² and the filter,
+whose 31 pF of MIM alone is 0.015 mm² of plate, 0.019 mm²; compaction is left until the top level
+is drawn. The filter's wiring figure is mostly Magic's count of C1's top plates over its bottom
+plates (1.32 pF from vctrl to nb, in parallel with C1).
 
 ![layout of cp](docs/cp-layout.png) ![layout of vco](docs/vco-layout.png)
 
-![layout of pfd](docs/pfd-layout.png) ![layout of bias](docs/bias-layout.png)
+![layout of pfd](docs/pfd-layout.png) ![layout of bias](docs/bias-layout.png) ![layout of lpf](docs/lpf-layout.png)
 
 Each leaf is a short gdstk script in layout/ that reads its schematic and places its devices with
 the shared primitives of layout/devices.py (MOS fingers, tap rings, MIM, poly resistor, vias,
@@ -113,9 +124,10 @@ the replica in the middle (design notes, "Layout of the pump"); the VCO's three 
 identical columns in line with their dummies, each ring node on one short riser to its MIM, the
 V2I's mirror pairs split alike beside the starving devices; the PFD's two halves as mirror images
 about the enable inverter, so that up and dn see the same wiring (5.07 / 5.07 fF); the bias's diode
-and its two copies common-centroid in three rows of two fingers. What each drawing moved and how
-each row was mended is in docs/design-notes.md. `make layout` draws every leaf and runs signoff's
-DRC, LVS and extraction on each; `make layout-plot` redraws the pictures.
+and its two copies common-centroid in three rows of two fingers; the filter's sixteen C1 units as
+identical tiles in a 4 × 4 array, their bottom plates one sheet on R1's node. What each drawing
+moved and how each row was mended is in docs/design-notes.md. `make layout` draws every leaf and
+runs signoff's DRC, LVS and extraction on each; `make layout-plot` redraws the pictures.
 
 ### The real-number model and the reference spur
 
@@ -156,21 +168,23 @@ packages of requirements.txt, the Verilated divider and the leaves' GDS):
 
 `make lock CORNER=C N=K` runs `signoff sim -D n=K signoff/heipl.toml lock --corner C`: the lock
 bench at a corner of the limits (tt_1v80_27, ss_1v62_m40, ff_1v98_125) with the reference at
-300 MHz / K, on the netlist that is signed off (the pump, VCO core, PFD and bias extracted from
-their GDS, the filter's schematic, the top-level wire estimates). It first simulates the model's
+300 MHz / K, on the netlist that is signed off (every leaf extracted from its GDS, the top-level
+wire estimates). It first simulates the model's
 parameters at that corner, then prints the simulated time every 0.25 µs as the transistor run goes,
 then signoff's rows at that corner, lock_time_us, acquisition_us, match_us (when the pump's matching
 loop holds its replica node within 10 mV of vctrl), spo_ps, power_mw, the model's lock time and its
 error, and the transient's time points, and ends with one line that says whether the lock meets the
 specification's 3 µs (exit 0 when it does). The judged record is 2.8 µs. In the two-core CI run
-above, one lock run took 13–22 minutes of wall time (the model's parameters about 2–3 of them).
+above, one lock run took 11–13 minutes of wall time (the model's parameters about 2 of them).
 Other targets: `make layout` (every leaf drawn, then signoff's DRC, LVS and extraction on each,
 with each check's verdict), `make layout-plot` (docs/NAME-layout.png), `make spur CORNER=C` (the
 spur bench in `signoff sim`, extracted leaves), `make model` (the model's Verilator build), `make
 divider-tb`, `make divider-reset` and `make divider-flow` (the divider's benches and flow), `make
-datasheet ORIGIN='...'` (docs/datasheet.md and its plots from the last `signoff run` of
-heipl.toml, with its own ngspice runs in build/datasheet/; the datasheet in docs/ is still the one
-made from the CI run of 17faa5b, with the pump alone drawn). `make tables` writes the sizing
+modes` and `make relock` (outside CI: the lock bench on the extracted macro at every other ratio
+and code, and after en low, a stopped reference and N and code steps, `MODES_JOBS` runs at a time;
+docs/modes.md), `make datasheet ORIGIN='...'` (docs/datasheet.md and its plots from the last
+`signoff run` of heipl.toml and the leaves and the record of `make modes`, with its own ngspice
+runs in build/datasheet/). `make tables` writes the sizing
 tables (gm/ID, ID/W, gm/gds, fT against L and VGS of nfet_01v8, nfet_01v8_lvt and pfet_01v8, and the
 delay of a current-starved inverter, at the three corners) into build/tables/; the circuits' size
 comments cite them. `make crossed` runs each block's shortest bench at four crossed corners outside
@@ -184,7 +198,7 @@ typical, slow-cold and fast-hot corners, every drawn leaf extracted, a 30-sample
 run of the pump, three planted faults) and, beside it on two cores, on each leaf's own configuration:
 cp.toml, vco.toml, pfd.toml and bias.toml (kind analog: DRC with Magic and the kit's KLayout deck,
 LVS with netgen, C-only extraction, the leaf's own row on its extracted netlist; cp and vco each with
-a layout fault) and lpf.toml (the filter's row on its schematic until it is drawn). Each holds its
+a layout fault) and lpf.toml. Each holds its
 figures to the locked limits (signoff/*.limits.toml, equal copies of the locked files). The last line
 of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed is on the open list, signoff/pending, which CI prints with the reason of each row; it is
@@ -201,8 +215,8 @@ everything it ran.
 | model/ | pll_model.sv (the loop's real-number model), pll_tb.sv (runs it with parameters from the command line), model.mk |
 | flow/ | divider/ (ORFS configuration, SDC, final timing script) and divider.mk |
 | benches/ | plain ngspice decks: vco, cp, opamp, follower, pfd, pfd_cp, bias, lpf; divider_cosim (the divider alone) |
-| heipl/ | Python: sizing tables, the lock bench, the loop phase-margin bench, the model's parameters and runner, the spur bench and measurement, the divider's flow bench, the datasheet generator, the crossed-corner runs, the lock detector, a raw-file reader |
-| layout/ | devices.py (the drawing primitives), one script a drawn leaf (cp.py, vco.py, pfd.py, bias.py, gdstk) and plot.py (the leaves' pictures, KLayout in batch) |
+| heipl/ | Python: sizing tables, the lock bench, the loop phase-margin bench, the model's parameters and runner, the spur bench and measurement, the divider's flow bench, the mode and relock runs, the datasheet generator, the crossed-corner runs, the lock detector, a raw-file reader |
+| layout/ | devices.py (the drawing primitives), one script a drawn leaf (cp.py, vco.py, pfd.py, bias.py, lpf.py, gdstk) and plot.py (the leaves' pictures, KLayout in batch) |
 | signoff/ | heipl.toml (cells, benches, faults), one configuration a leaf (cp, vco, pfd, bias, lpf), the locked limits, the open list `pending` |
 | tests/ | pytest tests, test waveforms in tests/cases/ (with their generator), planted faults in tests/faults/ |
-| docs/ | datasheet.md and datasheet-*.png (generated by `make datasheet`), design-notes.md (each design failure, cause and fix), review.md (the review findings and their tests), crossed-corners.md (generated by `make crossed`), NAME-layout.png (generated by `make layout-plot`) |
+| docs/ | datasheet.md and datasheet-*.png (generated by `make datasheet`), design-notes.md (each design failure, cause and fix), review.md (the review findings and their tests), crossed-corners.md (generated by `make crossed`), modes.md (generated by `make modes` and `make relock`), NAME-layout.png (generated by `make layout-plot`) |

@@ -721,8 +721,15 @@ a switch across a segment of R1 on vctrl's side would be off at ss.
   Extracted: 43 fF from vctrl to vss, 224 fF from nb to vss, and 1.32 pF from vctrl to nb, which
   Magic counts as met4 over met3 where capm lies between them (the pump's MIMs carry the same
   term): the extracted C1 is 4.4 % above the schematic's.
-- **The fault** C2 five times too large (2.5 pF) now takes code 4 to 45.0° at tt (loop bench on
-  the drawn filter) and fails loop_phase_margin.
+- **What drawing it cost** (`bash .ci/run` on a clean clone of 11c30fe): code 4 57.9 / 61.1 /
+  56.9° and the lowest over the modes 52.3 / 56.8 / 52.2° (code 0), against 59.8 / 62.7 / 58.0 and
+  54.3 / 58.7 / 53.6 on the schematic. The mechanism is nb's 224 fF to the substrate: it shunts R1
+  above 1/(2π R1 C) ≈ 84 MHz at code 4, and at the 3 MHz crossover it already takes about 2° off
+  Z's phase (−18.3 → −20.3° at tt, code 4, by hand from the extracted values), nearly all of
+  which the margin loses. The model's three-element fit reads it as a larger C2 (1.02 against
+  0.75 pF at tt). Lock 2.07 / 2.35 / 1.73 µs; the reference spur −94.9 / −88.7 / −89.6 dBc.
+- **The fault** C2 five times too large (2.5 pF) takes code 4 to 44.99–47.93° over the corners (the drawn
+  filter redrawn from the patched schematic, `build = "make gds"`) and fails loop_phase_margin.
 
 ## The PFD drawn (layout/pfd.py)
 

@@ -2,8 +2,9 @@
 
 For each finding of the design review of the plan (HEIPL design review, DR-1 to DR-11), each
 case of the second review of the plan, each finding of the review of the first landing (R-1 to
-R-10) and of the review of the revised plan (RR-1 to RR-4), the test or run that shows it and where
-it stands.
+R-10), of the review of the revised plan (RR-1 to RR-4), of the review of the landing that built
+the specification (B-1 to B-10) and of the review of the plan beyond the specification (BR-1 to
+BR-6), the test or run that shows it and where it stands.
 "Run" means a bench of signoff/heipl.toml in the CI run that the README's table comes from,
 unless another command is named.
 
@@ -19,7 +20,7 @@ unless another command is named.
 | DR-6 | op-amp PM bench without its load or DC point, at one code | `opamp`: Tian probe in the opa_out–pgate joint, loop closed at DC, 0.1 V steps, codes 1, 4, 0, the worst; on the extracted pump | run and passing: opamp_phase_margin 68.6 / 75.6 / 60.0° at tt / ss / ff (worst over codes 1, 4, 0 and the window, extracted pump); drawn, the op-amp first kept only 32° at ss, code 0, vctrl 0.5 V, mended by feeding the units' trim gates through 150 kΩ (design notes, "What extraction moved") |
 | DR-7 | op-amp crossover ≥ 10 × fc conflicts with PM and power | `opamp` prints ugf_mhz (≥ 1 MHz target) | run: the lowest crossover over codes 1, 4, 0 and the window is 1.88 / 2.24 / 1.46 MHz at tt / ss / ff (extracted pump) |
 | DR-8 | lock-time sub-budgets did not add up | `lock` prints acquisition_us beside lock_time_us | run and passing: lock 1.89 / 2.09 / 1.51 µs at tt / ss / ff with the pump, VCO core, PFD and bias extracted (README's run; 1.83 / 2.09 / 1.53 µs with the pump alone drawn); acquisition_us reads the first cycle within 0.5 %, which the acquisition overshoot sometimes gives early, so it moves between runs (0.67 to 1.37 µs in the CI runs of 17faa5b and 5361ee5) |
-| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run on the drawn PFD (pfd.toml, 42 fF a line: the drawn pump's 32 fF and the 10 fF wire estimate): 341 / 497 / 286 ps at tt / ss / ff (CI run of c18a508), unmet (open list; the PFD/pump gain rows pull the other way, design notes, "The PFD drawn"); `spur` run and passing: −96.5 / −90.6 / −91.0 dBc at tt / ss / ff on the model, with every leaf but the filter extracted (CI run of c18a508): the net charge per cycle at zero phase error (q_ovl_fc) is now −0.33 / +0.62 / −0.77 fC (−0.42 / +1.31 / −1.75 fC in the CI run of bdc3acd, before the static-phase-offset repair) and the leakage 0.11–0.12 nA. The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
+| DR-9 | the −66 dBc spur budget was unreachable | reset pulse on benches/pfd.sp (120–200 ps, the project's row `pfd_reset`); `spur` on the model | reset pulse run on the drawn PFD (pfd.toml, 42 fF a line: the drawn pump's 32 fF and the 10 fF wire estimate): 341 / 497 / 286 ps at tt / ss / ff (CI run of c18a508), unmet (open list; the PFD/pump gain rows pull the other way, design notes, "The PFD drawn"); `spur` run and passing: −94.9 / −88.7 / −89.6 dBc at tt / ss / ff on the model, with every leaf extracted (CI run of 11c30fe; −96.5 / −90.6 / −91.0 dBc with the filter's schematic before its redesign, c18a508): the net charge per cycle at zero phase error (q_ovl_fc) is now −0.33 / +0.62 / −0.77 fC (−0.42 / +1.31 / −1.75 fC in the CI run of bdc3acd, before the static-phase-offset repair) and the leakage 0.11–0.12 nA. The review's bound treated the net charge as an impulse; at lock the loop cancels it with the phase, so what is left at 50 MHz is a doublet (design notes, "Real-number model") |
 | DR-10 | the planned model fault would not fail the loop-PM row | fault tests/faults/c2_five_times.patch: C2 five times too large must fail `loop_phase_margin` | run: the fault is an entry of signoff/heipl.toml and is caught in the CI run (loop margin 38.1–40.3° over the corners with it, a `signoff run --only faults` before 17faa5b, against 54–59° without it) |
 | DR-11 | the divider's power is not in the transistor power | `lock` power_mw is the transistor blocks' supply; `divider_flow` prints the divider's | run: `lock` power_mw 1.284 mW at tt (the analog blocks and the bench's bias only, pump extracted); `divider_flow` power_mw 0.298 mW at 300 MHz (typical Liberty, activity at N = 6 stated in flow/divider/timing.tcl); the datasheet gives both, each with its run |
 
@@ -39,9 +40,9 @@ design as built, and each that held for the plan is entered here in short.
 
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
-| R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.844 / −0.041 / 0.400 µs at tt / ss / ff with four leaves extracted (README's run; 0.90 / 0.52 / 0.86 µs with the pump alone drawn): unmet at tt and ff (open list, three attempts in the design notes) |
-| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump and PFD with the 10 fF wire estimate on each line, five offsets (−300 … +300 ps): gain 43.85 / 43.63 / 43.45 µA at tt / ss / ff (CI run of c18a508; 42.61 / 42.49 / 42.56 µA before the static-phase-offset repair), met (with the pump alone drawn: 44.86 / 45.32 / 43.95 µA, unmet at tt and ss; the drawn PFD's longer reset pulse brought it in, design notes); offset −0.6 / −8.7 / +7.8 ps at tt / ss / ff (CI run of c18a508; +0.3 / −28.0 / +28.2 ps before the up transmission gates' nfets went to L = 0.5 and the PFD's complement nfet to 2.5 µm, design notes, "Static phase offset"), met; the lock's static phase offset is met, +13.3 / −9.3 / +20.6 ps |
-| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 212 MOSFETs in the schematic; a lock run simulates 338 MOSFET instances (each drawn finger its own: pump 181, VCO core 89, PFD 52, bias 12, filter 4) with the leaves' wiring; 82k–87k time points over a 2.8 µs lock record; see B-7 for CI's time |
+| R-1 | the matching loop recovers far too slowly after acquisition | `lock` prints match_us and match_lag_us; the project's row `match_settling` (match_lag_us ≤ 0.3 µs) | run: the op-amp is fed max(vctrl, vref), C_rep is 0.9 pF referred to the dump node, Rz·Cc is 0.2 µs and the follower holds dmp through acquisition; match_lag_us 0.902 / −0.362 / 0.359 µs at tt / ss / ff with every leaf extracted (README's run; the redesigned filter's earlier acquisition lengthened it at tt; 0.359 / −0.081 / 0.420 µs before it, 0.90 / 0.52 / 0.86 µs with the pump alone drawn): unmet at tt and ff (open list, three attempts in the design notes) |
+| R-2 | the phase follows the dump node's offset | `pfd_cp` (PFD driving the pump at fixed offsets) with the project's rows `pfd_cp_gain` and `pfd_cp_offset` | run on the drawn pump and PFD with the 10 fF wire estimate on each line, five offsets (−300 … +300 ps): gain 43.85 / 43.63 / 43.45 µA at tt / ss / ff (CI run of c18a508; 42.61 / 42.49 / 42.56 µA before the static-phase-offset repair), met (with the pump alone drawn: 44.86 / 45.32 / 43.95 µA, unmet at tt and ss; the drawn PFD's longer reset pulse brought it in, design notes); offset −0.6 / −8.7 / +7.8 ps at tt / ss / ff (CI run of c18a508; +0.3 / −28.0 / +28.2 ps before the up transmission gates' nfets went to L = 0.5 and the PFD's complement nfet to 2.5 µm, design notes, "Static phase offset"), met; the lock's static phase offset is met, +17.3 / +1.3 / +21.3 ps with every leaf extracted (CI run of 11c30fe) |
+| R-3 | simulation cost | `.ci/run` prints the core count and each stage's wall time; `lock` prints time_points | run: 243 MOSFETs in the schematic; a lock run simulates 378 MOSFET instances (each drawn finger its own: pump 181, VCO core 89, PFD 52, bias 12, filter 44) with the leaves' wiring; 82k–88k time points over a 2.8 µs lock record; see B-7 for CI's time |
 | R-4 | the review table said false things | reading | fixed: rows DR-10 and DR-11 above say what is true |
 | R-5 | a circuit comment named people; the README's run time was not the measured one | reading | fixed: lpf.spice's port note rewritten; the README gives the measured lock-run time with its run |
 | R-6 | the PFD's reset pulse and power were out of budget | `pfd` with the project's row `pfd_reset` (120–200 ps), run by `signoff run` | run on the drawn PFD (pfd.toml): each line carries 42 fF (the drawn pump's 32 fF and the 10 fF top-level wire estimate); reset 341 / 497 / 286 ps at tt / ss / ff (CI run of c18a508; 349 / 507 / 292 ps before the complement nfet went to 2.5 µm), unmet (open list: the loop nodes' 8–10 fF of wiring doubles its steps; three layout steps and two circuits tried, design notes, "The PFD drawn"); power 61 / 49 / 85 µW at tt / ss / ff (over the 50 µW budget at tt and ff) |
@@ -56,8 +57,8 @@ design as built, and each that held for the plan is entered here in short.
 |---|---|---|---|
 | RR-1 | a plain Miller op-amp cannot slew 5 V/µs and keep its margin | `opamp` (phase margin) and `lock` (match_us) at every corner | run: split tails joined by 230 kΩ (Gm ≈ 8 µS) with a 5 µA tail each; margin 60.0° or more at every corner on the drawn pump, with the units' trim gates fed through 150 kΩ (design notes); match_lag_us unmet (R-1) |
 | RR-2 | holding the op-amp's output while vctrl is low winds the replica up | `lock` prints match_us at every corner | run: the loop stays closed, fed max(vctrl, vref) (vref an nfet diode at 0.74–0.77 V, not 0.5 V: the input pair's tails need it at ss); en low keeps the loop running, so rep starts at vref and pgate at its matched value |
-| RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased extracted cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 56.1 / 58.8 / 53.8° at tt / ss / ff with every leaf but the filter extracted (README's run) |
-| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 212 MOSFETs in the schematic (pump 110, PFD 38, the rest 64); with four leaves drawn CI's time is set by the extracted instances, not the schematic's count (B-7) |
+| RR-3 | the loop bench took the filter's impedance alone | `loop` at ff | run: Z(s) from an AC run with lpf, the idle biased extracted cp and v2i (with the ring as its load) on vctrl; loop_phase_margin 57.9 / 61.1 / 56.9° at tt / ss / ff with every leaf extracted (README's run); since the filter follows the code, the AC run is made at every code (BR-1) |
+| RR-4 | 200 MOSFETs cannot be reached through the pump alone | `.ci/run` stage times | run: 243 MOSFETs in the schematic (pump 110, PFD 38, filter 35, the rest 60); with every leaf drawn CI's time is set by the extracted instances, not the schematic's count (B-7) |
 
 ## Review of the landing that built the specification
 
@@ -65,11 +66,22 @@ design as built, and each that held for the plan is entered here in short.
 |---|---|---|---|
 | B-1 | the divider is not self-starting | the logic bench clears and doubles the token while locked | open: with the lock output (architecture, step 7) |
 | B-2 | the spur figure omits the pump's current shape | `spur` driven by the pump's current over one locked cycle | open: architecture, step 7 |
-| B-3 | the loop margin is below 50° at every code but 4 | `loop` prints the worst margin over the codes and ratios | open: R1 follows the code with the filter's redesign (architecture, step 6) |
-| B-4 | project files spoke of sessions and people rather than runs | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md quotes the open list of 17faa5b and is regenerated with the filter (step 6) |
+| B-3 | the loop margin was below 50° at every code but 4 | `loop` prints the worst margin over the codes and ratios (pm_modes_deg, project row `loop_pm_modes` ≥ 50°) | fixed: R1 follows the code (BR-1, BR-2); in the CI run of 11c30fe loop_pm_modes is 52.3 / 56.8 / 52.2° at tt / ss / ff (code 0 the lowest at every corner) and code 4 57.9 / 61.1 / 56.9°, against 38.6° at code 1, ff and 44.7° at code 0, tt before; every code at every ratio keeps at least 50° (docs/modes.md) |
+| B-4 | project files spoke of sessions and people rather than runs | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md regenerated from the CI run of 11c30fe |
 | B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (in the README's run the same bench gave 1.89 / 2.09 / 1.51 µs) |
-| B-6 | the schematics carried no estimated wire loads | netlists | fixed: cp, vco, pfd and bias drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
-| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: `bash .ci/run` on a clean clone of c18a508 pinned to two cores (`taskset -c 0,1`) took 3344 s (56 minutes, 6,447 CPU-seconds; a four-core run beside it for 36 of them), and on four cores (`taskset -c 4-7`) 2137 s (36 minutes, 6,816 CPU-seconds); 528512c (the same circuits) on all eight cores, nothing beside it, 1330 s (22 minutes, 7,159 CPU-seconds), the same values; 53efd4d, before the static-phase-offset repair, 62 and 41 minutes; against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
-| B-8 | file heads and comment weight | reading | in part: v2i, ring, vco, buf, bias and lpf open with a banner and group labels, one reason a device; the benches' Python and the datasheet generator by section are step 7 |
-| B-9 | the layout picture could not be read | reading | fixed: docs/cp-, vco-, pfd- and bias-layout.png, 1200 px on the drawing's long side, port names in columns beside it (`make layout-plot`) |
+| B-6 | the schematics carried no estimated wire loads | netlists | fixed: every leaf (cp, vco, pfd, bias, lpf) drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
+| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: with every leaf drawn, `bash .ci/run` on a clean clone of 11c30fe pinned to two cores took 2323 s (39 minutes, 4,409 CPU-seconds; `make modes` and `make relock` on the other six cores); FINAL8CORE. Before the filter was drawn, `bash .ci/run` on a clean clone of c18a508 pinned to two cores (`taskset -c 0,1`) took 3344 s (56 minutes, 6,447 CPU-seconds; a four-core run beside it for 36 of them), and on four cores (`taskset -c 4-7`) 2137 s (36 minutes, 6,816 CPU-seconds); 528512c (the same circuits) on all eight cores, nothing beside it, 1330 s (22 minutes, 7,159 CPU-seconds), the same values; 53efd4d, before the static-phase-offset repair, 62 and 41 minutes; against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
+| B-8 | file heads and comment weight | reading | in part: v2i, ring, vco, buf, bias and lpf (redrawn with the filter's redesign) open with a banner and group labels, one reason a device; the benches' Python and the datasheet generator by section are step 7 |
+| B-9 | the layout picture could not be read | reading | fixed: docs/cp-, vco-, pfd-, bias- and lpf-layout.png, 1200 px on the drawing's long side, port names in columns beside it (`make layout-plot`) |
 | B-10 | `make layout` stopped at the GDS | a run of `make layout` | fixed: it draws every leaf, then `signoff run signoff/NAME.toml --only drc,lvs,pex` on each, printing each check and verdict (on bdc3acd: drc, lvs and pex pass for cp, vco, pfd and bias) |
+
+## Review of the plan beyond the specification
+
+| id | finding | test or run that shows it | where it stands |
+|---|---|---|---|
+| BR-1 | switches across R1's segments would be off at the ss lock point | `loop` with Z(s) from an AC run at every code; `lpf` discharge row | fixed: C1 from vctrl to nb, R1 from nb to vss, three nested nfet switches (W = 10, gates at vdd) short R1's grounded end, where nb carries no DC; discharge switches on both of C1's plates (circuits/lpf.spice, drawn by layout/lpf.py). Run: the loop bench's AC run at each code gives each code's own Z(s) (its margins above); lpf_discharge 0.951 / 0.909 / 1.080 µs on the extracted filter (lpf.toml, SIGNOFF PASS, CI run of 11c30fe) |
+| BR-2 | the margin budget over codes and ratios failed at ff | `loop` (pm_modes_deg, row loop_pm_modes); `make modes` | fixed: R1's four levels set for each group's best worst-corner margin and C2 lowered from 1 to 0.5 pF (code 0's best margin was 49.8° at ff with 1 pF); loop_pm_modes 52.3 / 56.8 / 52.2° (CI run of 11c30fe); `make modes` runs every ratio at its recommended code at every corner and every code at N = 6, tt, and `make relock` the disturbances, results and failures in docs/modes.md. Code 1 does not lock within 3 µs, as planned; code 3 at N = 4, 5 and 8 locks after 3 µs at ss (docs/modes.md; design notes, "Loop filter following the code") |
+| BR-3 | the fractional lock definition fails a locked loop | `frac` on the model; the transistor run in `make modes` | open: fractional-N (architecture, step 8) |
+| BR-4 | the CI budgets did not hold | `.ci/run` pinned to two cores | run: the CI run of 11c30fe pinned to two cores took 2323 s (39 minutes, budget 80) with every leaf drawn, the leaves' configurations beside heipl.toml; FINAL8CORE |
+| BR-5 | the lock output would stay high when fb stops | logic bench: token cleared and reference stopped while locked | open: the lock output (architecture, step 7) |
+| BR-6 | the logic's power budget | `divider_flow` power | open: the modulator's clock gate comes with fractional-N (step 8); the divider alone draws 0.298 mW at 300 MHz (CI run of 11c30fe) |

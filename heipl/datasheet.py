@@ -565,66 +565,8 @@ def plot_spur(spectra: dict, limit: float, f_ref: float, path: Path) -> None:
 
 
 # ---------------------------------------------------------------------------------------------
-# Section 7: device areas and the inductor estimate
+# Section 7: the inductor estimate
 # ---------------------------------------------------------------------------------------------
-
-def _logical_lines(text: str) -> list[str]:
-    out = []
-    for line in text.splitlines():
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:]
-        else:
-            out.append(s)
-    return out
-
-
-def device_area(text: str, tops: list[str]) -> tuple[int, float, float]:
-    """(MOSFETs, gate area W*L in um2, MIM plate area in um2) of the subcircuits `tops`,
-    flattened, from a schematic netlist in microns."""
-    subs: dict[str, list[list[str]]] = {}
-    cur = None
-    for line in _logical_lines(text):
-        tok = line.split()
-        low = tok[0].lower()
-        if low == ".subckt":
-            cur = tok[1].lower()
-            subs[cur] = []
-        elif low == ".ends":
-            cur = None
-        elif cur is not None and low.startswith("x"):
-            subs[cur].append(tok)
-
-    def walk(name: str) -> tuple[int, float, float]:
-        n, gate, mim = 0, 0.0, 0.0
-        for tok in subs[name]:
-            ref = [t for t in tok[1:] if "=" not in t][-1].lower()
-            par = {k.lower(): v for k, _, v in (t.partition("=") for t in tok if "=" in t)}
-            mult = float(par.get("m", 1))
-            if ref.startswith("sky130_fd_pr__"):
-                w, l = float(par.get("w", 0)), float(par.get("l", 0))
-                if "fet" in ref:
-                    n += int(mult)
-                    gate += w * l * mult
-                elif "cap_mim" in ref:
-                    mim += w * l * mult
-            elif ref in subs:
-                a = walk(ref)
-                n, gate, mim = n + a[0] * int(mult), gate + a[1] * mult, mim + a[2] * mult
-            else:
-                raise DatasheetError(f"device area: subcircuit {ref} is not in the netlist")
-        return n, gate, mim
-
-    tot = [0, 0.0, 0.0]
-    for t in tops:
-        if t not in subs:
-            raise DatasheetError(f"device area: no subcircuit {t}")
-        a = walk(t)
-        tot = [tot[0] + a[0], tot[1] + a[1], tot[2] + a[2]]
-    return tot[0], tot[1], tot[2]
-
 
 def met5_sheet_ohm() -> float:
     """The top metal's sheet resistance from the kit's Magic technology file (mOhm/sq there)."""
@@ -918,18 +860,13 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
     if p_analog is None:
         raise DatasheetError(f"values.csv has no power row at {MAIN}")
 
-    # ---- Section 7: areas and the top metal ----
-    vco_cells = (run.spec / "vco" / f"{MAIN}_temp_27" / "cells.spice").read_text()
-    ring_area = device_area(vco_cells, ["vco"])
-    pump_area = device_area("\n".join((ROOT / "circuits" / f).read_text()
-                                      for f in kit.CELL_FILES["cp"]), ["cp"])
 
     v = {"curves": curves, "vco_tab": vco_tab, "vco_dev": vco_dev, "ranges": ranges,
          "vlocks": vlocks, "lock_figs": lock_figs, "cpd": cpd, "pfd_dev": pfd_dev, "pfd_common": pfd_common,
          "pm_tab": pm_tab, "ratio_tab": ratio_tab, "slew": slew, "modes": modes,
          "mode_lock": mode_lock, "leaf_tab": leaf_tab, "cp_w": cp_w, "cp_h": cp_h, "cp_area": cp_area, "cp_wire": cp_wire,
          "p_analog": p_analog, "div_figs": div_figs, "met5": met5_sheet_ohm(),
-         "ring_area": ring_area, "pump_area": pump_area, "n_jobs": len(jobs),
+         "n_jobs": len(jobs),
          "own_date": datetime.datetime.fromtimestamp(       # the latest run's end (reused or not)
              max((f / "stamp").stat().st_mtime for f in folders.values()),
              datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
@@ -1377,14 +1314,10 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
          "loop absorbs that spread inside the ring's window, while on an LC tank such a spread "
          "would take most of its tuning range and call for a band select." if f_fixed else ""))
     add("")
-    n_r, g_r, m_r = v["ring_area"]
-    n_p, g_p, m_p = v["pump_area"]
-    density = v["cp_area"] / (g_p + m_p)
-    add(f"**Area.** The ring with its V2I and buffer holds {n_r} MOSFETs with {num(g_r, 3)} µm² "
-        f"of gate and {num(m_r, 3)} µm² of MIM plate (schematics); the drawn pump took "
-        f"{num(density, 3)} times its own {num(g_p + m_p, 3)} µm² of gate and MIM plate, so at "
-        f"the pump's density the ring would take about {num((g_r + m_r) * density / 1e6, 2)} mm², "
-        f"against {num(min(lc_area), 2)} mm² or more for the inductor alone.")
+    vco_leaf = v["leaf_tab"]["vco"]
+    add(f"**Area.** The ring with its V2I and buffer is drawn: the vco leaf takes "
+        f"{num(vco_leaf['w'], 3)} × {num(vco_leaf['h'], 4)} µm, {num(vco_leaf['area'] / 1e6, 2)} mm² "
+        f"(Section 6.7), against {num(min(lc_area), 2)} mm² or more for the inductor alone.")
     add("")
 
     # 8

@@ -159,7 +159,9 @@ def render(modes: dict | None, relock: dict | None, loop: dict | None = None) ->
               f"Records: {T_RECORD * 1e6:g} µs, {T_RECORD_CODE1 * 1e6:g} µs at code 1.", "",
               "| N | reference | code | corner | lock (µs) | acquisition (µs) | static phase offset (ps) "
               "| time points | result |", "|---|---|---|---|---|---|---|---|---|"]
-        for r in modes["results"]:
+        order = lambda r: (r["kind"] != "ratio", r["n"], loopbench.CODES.index(r["code"]),
+                           CORNERS.index(r["corner"]))
+        for r in sorted(modes["results"], key=order):
             L.append(f"| {r['n']} | {300 / r['n']:.4g} MHz | {r['code']} | {r['corner']} | "
                      f"{_fmt(r, 'lock_time_us')} | {_fmt(r, 'acquisition_us')} | {_fmt(r, 'spo_ps')} | "
                      f"{_fmt(r, 'time_points', 6)} | {_verdict(r)} |")
@@ -195,7 +197,8 @@ def render(modes: dict | None, relock: dict | None, loop: dict | None = None) ->
               "|---|---|---|---|---|---|"]
         words = {"en": "en low for 1 µs", "ref": "reference stopped for 1 µs",
                  "n": "N 6 → 5 → 6", "code": "code 4 → 0 → 4"}
-        for r in relock["results"]:
+        for r in sorted(relock["results"], key=lambda r: (list(words).index(r["disturb"]),
+                                                            CORNERS.index(r["corner"]))):
             one = "relock_us" if r["disturb"] in ("en", "ref") else "relock1_us"
             two = "—" if r["disturb"] in ("en", "ref") else _fmt(r, "relock2_us")
             L.append(f"| {words[r['disturb']]} | {r['corner']} | {_fmt(r, 'lock_time_us')} | "

@@ -79,7 +79,7 @@ over the run's last 16 reference cycles, locked, and holds the analog blocks and
 bias only (d_cosim draws none). The schematic has 243 MOSFETs; the simulated netlist of a lock run
 has 378 MOSFET instances, since each finger of a drawn device is its own (pump 181, VCO core 89,
 PFD 52, bias 12 with its dummies, filter 44). CI's time (review B-7): the two-core run above took 39
-minutes (the plan's budget 80; CI stops at 120); FINAL8CORE. What cut it from 126 minutes pinned
+minutes (the plan's budget 80; CI stops at 120); on all eight cores, nothing beside it, `bash .ci/run` on a clean clone of 7ae2efa (the same circuits and benches; it adds the datasheet generator and docs) took 918 s (15 minutes, 4,790 CPU-seconds; budget 45) and wrote the same values.csv and leaf figures. What cut it from 126 minutes pinned
 to two (bdc3acd): KLU for every simulation of an extracted leaf (the leaves' coupling capacitors
 had filled Sparse 1.3's matrix; the same figures in about a third less time), the model's Kvco
 decks with fewer and shorter copies, and one VCO copy for the drawn core's own row
@@ -94,7 +94,12 @@ the eight codes at N = 6 and N = 4…8 at their recommended codes (3, 3, 4, 4, 3
 52.2° at tt / ss / ff, at code 0, and every code at every ratio keeps at least 50° (docs/modes.md).
 `make modes` and `make relock` run the lock bench on the extracted macro at the other ratios and
 codes and after disturbances while locked; their results, failures included, are in docs/modes.md:
-MODESUMMARY
+every ratio locks at its recommended code at every corner, but at code 3 N = 4, 5 and 8 take
+3.13–3.33 µs at ss (2.28–2.79 µs at tt and ff; code 4 at those ratios keeps 54–58° of margin);
+at N = 6, tt, codes 2 to 0 lock in 3.25 to 1.33 µs and code 1 does not lock within 5 µs (its
+10 µA slew the filter for about 3 µs). After en low or a stopped reference for 1 µs the loop
+relocks in 2.22 / 2.56 µs and 2.00 / 2.28 µs at tt / ss; after N 6 → 5 → 6 in 1.30 and 1.28 µs;
+after code 4 → 0 → 4 in 0.40 and 0.32 µs (`make modes` and `make relock` on 11c30fe).
 
 ### The drawn leaves
 

@@ -731,6 +731,36 @@ a switch across a segment of R1 on vctrl's side would be off at ss.
 - **The fault** C2 five times too large (2.5 pF) takes code 4 to 44.99–47.93° over the corners (the drawn
   filter redrawn from the patched schematic, `build = "make gds"`) and fails loop_phase_margin.
 
+## Modes and relock on the extracted macro (make modes, make relock)
+
+Runs: `make modes` and `make relock` on 11c30fe, three runs at a time each (docs/modes.md, which
+also gives every code and ratio's margin from the loop bench of the CI run of 11c30fe).
+
+- **Code 1 does not lock within 3 µs, as planned:** acquisition at 3.97 µs and no lock in the 5 µs
+  record. Its 10 µA take 2.65–3.26 µs over the corners to charge the filter's 28.5–35.7 pF to
+  V_lock (datasheet, "Loop gain and phase margin").
+- **The low codes lock late.** At N = 6, tt: code 2 3.25 µs, code 3 2.77 µs, code 4 2.07 µs,
+  codes 5, 6, 7, 0 1.97 / 1.49 / 1.41 / 1.33 µs. At the recommended code 3, N = 4, 5 and 8 lock
+  in 3.33 / 3.23 / 3.13 µs at ss (2.39–2.79 µs at tt and ff). Two causes add up, read from the
+  saved fb edges of the ss runs: the slewing at 30 µA, and the phase tail after acquisition,
+  which starts at 6–13 ns (the acquisition ends after cycle slips) and decays with 0.2–0.4 µs
+  time constants, the zero's R1·C1 at the {2, 3} level (10.7 kΩ at tt), to the 100 ps window:
+  1.4–1.9 µs after acquisition. The recommended codes come from the plan's margin argument (review
+  BR-2); with R1 set for margin every code keeps at least 50° at N = 4, 5 and 7, and code 4 keeps
+  57.1 / 57.9 / 54.1° at N = 4, 5, 8 (docs/modes.md), so the 3 µs lock at those ratios is one code
+  up. The plan's recommended codes are left as they stand (a point for its next review).
+- **The static phase offset grows as the code falls:** 17.3 ps at code 4, 28.7 at code 3 and
+  47.4 ps at code 2 (tt); at ss, N = 4 and code 3, 50 ps. The pump's fixed net charge per cycle
+  at zero phase is divided by a smaller current.
+- **Every pair's margin:** two pairs outside the row's set dip to the 50° line at ff, N = 8 with
+  code 6 (49.9°) and code 0 (50.0°); the row holds every code at N = 6 and each ratio at its
+  recommended code, at 52.2° and above.
+- **Relock.** en low for 1 µs discharges the filter, so its relock is a start from zero: 2.22 /
+  2.56 µs at tt / ss against the first lock's 2.07 / 2.35. With the reference stopped for 1 µs the
+  PFD holds dn high from the first fb edge and drives vctrl down; relock 2.00 / 2.28 µs from the
+  reference's return. N 6 → 5 → 6 (300 → 250 → 300 MHz): 1.30 and 1.28 µs. Code 4 → 0 → 4 moves
+  only R1's level and the current: 0.40 and 0.32 µs.
+
 ## The PFD drawn (layout/pfd.py)
 
 - **Drawing doubled the reset loop's steps: 595 ps at ss.** The first drawing used the pump's

@@ -70,7 +70,7 @@ design as built, and each that held for the plan is entered here in short.
 | B-4 | project files spoke of sessions and people rather than runs | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md regenerated from the CI run of 11c30fe |
 | B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (in the README's run the same bench gave 1.89 / 2.09 / 1.51 µs) |
 | B-6 | the schematics carried no estimated wire loads | netlists | fixed: every leaf (cp, vco, pfd, bias, lpf) drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
-| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: with every leaf drawn, `bash .ci/run` on a clean clone of 11c30fe pinned to two cores took 2323 s (39 minutes, 4,409 CPU-seconds; `make modes` and `make relock` on the other six cores); FINAL8CORE. Before the filter was drawn, `bash .ci/run` on a clean clone of c18a508 pinned to two cores (`taskset -c 0,1`) took 3344 s (56 minutes, 6,447 CPU-seconds; a four-core run beside it for 36 of them), and on four cores (`taskset -c 4-7`) 2137 s (36 minutes, 6,816 CPU-seconds); 528512c (the same circuits) on all eight cores, nothing beside it, 1330 s (22 minutes, 7,159 CPU-seconds), the same values; 53efd4d, before the static-phase-offset repair, 62 and 41 minutes; against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
+| B-7 | CI on two cores left no room | `.ci/run` pinned to two cores, CPU time printed | run and within budget: with every leaf drawn, `bash .ci/run` on a clean clone of 11c30fe pinned to two cores took 2323 s (39 minutes, 4,409 CPU-seconds; `make modes` and `make relock` on the other six cores); on all eight cores, nothing beside it, a clean clone of 7ae2efa (the same circuits and benches) took 918 s (15 minutes, 4,790 CPU-seconds; budget 45), the same values. Before the filter was drawn, `bash .ci/run` on a clean clone of c18a508 pinned to two cores (`taskset -c 0,1`) took 3344 s (56 minutes, 6,447 CPU-seconds; a four-core run beside it for 36 of them), and on four cores (`taskset -c 4-7`) 2137 s (36 minutes, 6,816 CPU-seconds); 528512c (the same circuits) on all eight cores, nothing beside it, 1330 s (22 minutes, 7,159 CPU-seconds), the same values; 53efd4d, before the static-phase-offset repair, 62 and 41 minutes; against 3183 s and 14,478 CPU-seconds on six cores for a68cc91 and 126 minutes pinned to two for bdc3acd: about half the CPU time. The cut: KLU for every simulation of an extracted leaf (Sparse 1.3 factored a matrix filled by the leaves' coupling capacitors; the same figures, but the static phase offset, which moves by d_cosim's few-ps edge noise), the model's Kvco decks with five and four settled copies over 24 ns in place of nine and four over 40 ns, vco.toml's row read from one copy; earlier, shorter lock records, the 20-point `cp` staircase and five `pfd_cp` offsets. The leaves' configurations run beside heipl.toml (design notes, "CI time with the leaves drawn") |
 | B-8 | file heads and comment weight | reading | in part: v2i, ring, vco, buf, bias and lpf (redrawn with the filter's redesign) open with a banner and group labels, one reason a device; the benches' Python and the datasheet generator by section are step 7 |
 | B-9 | the layout picture could not be read | reading | fixed: docs/cp-, vco-, pfd-, bias- and lpf-layout.png, 1200 px on the drawing's long side, port names in columns beside it (`make layout-plot`) |
 | B-10 | `make layout` stopped at the GDS | a run of `make layout` | fixed: it draws every leaf, then `signoff run signoff/NAME.toml --only drc,lvs,pex` on each, printing each check and verdict (on bdc3acd: drc, lvs and pex pass for cp, vco, pfd and bias) |
@@ -82,6 +82,6 @@ design as built, and each that held for the plan is entered here in short.
 | BR-1 | switches across R1's segments would be off at the ss lock point | `loop` with Z(s) from an AC run at every code; `lpf` discharge row | fixed: C1 from vctrl to nb, R1 from nb to vss, three nested nfet switches (W = 10, gates at vdd) short R1's grounded end, where nb carries no DC; discharge switches on both of C1's plates (circuits/lpf.spice, drawn by layout/lpf.py). Run: the loop bench's AC run at each code gives each code's own Z(s) (its margins above); lpf_discharge 0.951 / 0.909 / 1.080 µs on the extracted filter (lpf.toml, SIGNOFF PASS, CI run of 11c30fe) |
 | BR-2 | the margin budget over codes and ratios failed at ff | `loop` (pm_modes_deg, row loop_pm_modes); `make modes` | fixed: R1's four levels set for each group's best worst-corner margin and C2 lowered from 1 to 0.5 pF (code 0's best margin was 49.8° at ff with 1 pF); loop_pm_modes 52.3 / 56.8 / 52.2° (CI run of 11c30fe); `make modes` runs every ratio at its recommended code at every corner and every code at N = 6, tt, and `make relock` the disturbances, results and failures in docs/modes.md. Code 1 does not lock within 3 µs, as planned; code 3 at N = 4, 5 and 8 locks after 3 µs at ss (docs/modes.md; design notes, "Loop filter following the code") |
 | BR-3 | the fractional lock definition fails a locked loop | `frac` on the model; the transistor run in `make modes` | open: fractional-N (architecture, step 8) |
-| BR-4 | the CI budgets did not hold | `.ci/run` pinned to two cores | run: the CI run of 11c30fe pinned to two cores took 2323 s (39 minutes, budget 80) with every leaf drawn, the leaves' configurations beside heipl.toml; FINAL8CORE |
+| BR-4 | the CI budgets did not hold | `.ci/run` pinned to two cores | run: the CI run of 11c30fe pinned to two cores took 2323 s (39 minutes, budget 80) with every leaf drawn, the leaves' configurations beside heipl.toml; on all eight cores, nothing beside it, a clean clone of 7ae2efa (the same circuits and benches) took 918 s (15 minutes, 4,790 CPU-seconds; budget 45), the same values |
 | BR-5 | the lock output would stay high when fb stops | logic bench: token cleared and reference stopped while locked | open: the lock output (architecture, step 7) |
 | BR-6 | the logic's power budget | `divider_flow` power | open: the modulator's clock gate comes with fractional-N (step 8); the divider alone draws 0.298 mW at 300 MHz (CI run of 11c30fe) |

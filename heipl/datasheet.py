@@ -762,10 +762,7 @@ def build(run: Run, out: Path, workdir: Path, rerun: bool) -> None:
         d = run.spec / "loop" / c
         printed = figures_of((d / "command.log").read_text())
         try:
-            vs = [float(x) for x in re.findall(r"^vc\d+ c\d+ 0 (\S+)$", (d / "kvco_fine.sp").read_text(), re.M)]
-            _, vl, kv = loopbench.measure_kvco(d / "kvco_fine.raw", vs, cdefs[c]["vdd"])
-            acs = {k: loopbench.read_ac(d / f"ac_c{k}.txt") for k in loopbench.CODES}
-            icps = {k: sum(loopbench.measure_icp(d / f"icp_c{k}.raw")) / 2 for k in loopbench.CODES}
+            vl, kv, acs, icps = loopbench.read_runs(d, cdefs[c]["vdd"])
             cases = [(k, loopbench.N_DIV) for k in loopbench.CODES] + \
                 [(k, n) for n, k in loopbench.RECOMMENDED.items() if n != loopbench.N_DIV]
             got = {}

@@ -38,6 +38,7 @@ Standalone: python3 -m heipl.loopbench --corner tt_1v80_27 [--workdir DIR].
 from __future__ import annotations
 
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -376,6 +377,17 @@ def margin(ac: dict[str, np.ndarray], icp: float, kvco: float, n: int) -> tuple[
     h, _ = v2i_transfer(ac)
     t = loop_gain(ac["frequency"], ac["v(vctrl)"], h, icp, kvco, n=n, t_ref=n / F_LOCK)
     return phase_margin(ac["frequency"], t)
+
+
+def read_runs(folder: Path, vdd: float) -> tuple[float, float, dict, dict]:
+    """(V_lock, Kvco, {code: AC data}, {code: Icp}) from the files a run of this bench left in
+    `folder` (the datasheet and make modes read a signoff run's loop folder with it)."""
+    vs = [float(x) for x in re.findall(r"^vc\d+ c\d+ 0 (\S+)$",
+                                       (folder / "kvco_fine.sp").read_text(), re.M)]
+    _, vlock, kvco = measure_kvco(folder / "kvco_fine.raw", vs, vdd)
+    acs = {k: read_ac(folder / f"ac_c{k}.txt") for k in CODES}
+    icps = {k: sum(measure_icp(folder / f"icp_c{k}.raw")) / 2 for k in CODES}
+    return vlock, kvco, acs, icps
 
 
 def run(header: Path, netlist: Path, workdir: Path, vdd: float) -> dict[str, float]:

@@ -95,19 +95,12 @@ def run_all(which: str, jobs: int) -> list[dict]:
 def margins(loop_dir: Path) -> dict:
     """{(code, n): {corner: (fc_hz, pm_deg)}} for every code and ratio, from the loop bench's
     files at each corner (its Z(s) and Icp at every code, Kvco from its fine VCO run)."""
-    import re as _re
     out: dict = {}
     for corner in CORNERS:
-        d = loop_dir / corner
-        vs = [float(x) for x in _re.findall(r"^vc\d+ c\d+ 0 (\S+)$", (d / "kvco_fine.sp").read_text(),
-                                            _re.M)]
-        vdd = kit.corners()[corner]["vdd"]
-        _, _, kv = loopbench.measure_kvco(d / "kvco_fine.raw", vs, vdd)
+        _, kv, acs, icps = loopbench.read_runs(loop_dir / corner, kit.corners()[corner]["vdd"])
         for code in loopbench.CODES:
-            ac = loopbench.read_ac(d / f"ac_c{code}.txt")
-            icp = sum(loopbench.measure_icp(d / f"icp_c{code}.raw")) / 2
             for n in sorted(loopbench.RECOMMENDED):
-                out.setdefault((code, n), {})[corner] = loopbench.margin(ac, icp, kv, n)
+                out.setdefault((code, n), {})[corner] = loopbench.margin(acs[code], icps[code], kv, n)
     return out
 
 

@@ -64,7 +64,10 @@ PINS = {
               "bias reference; the pump unit and the V2I offset are mirrored from it"),
     "ref": ("input", "CMOS, vss to vdd", "reference clock, {fref_range}; rising edges are compared"),
     "en": ("input", "static CMOS", "high runs the macro; low discharges vctrl and the filter, "
-           "holds the PFD and the divider in reset and stops the ring"),
+           "holds the PFD and the divider in reset and stops the ring. Hold en low while vdd rises "
+           "and until vdd and ibias have settled: only en low sets the divider's token. The lock "
+           "time counts from en rising after that (the settling time is not characterised); with "
+           "en raised together with the supply, the macro locks later than 3 µs"),
     "n[3:0]": ("input", "static CMOS", "divide ratio N = {n_min} … {n_max} (clk_out = N × ref); "
                "n < {n_min} acts as {n_min}, n > {n_max} as {n_max}; sampled at the divider's "
                "terminal count, so it may change every output cycle without a glitch"),
@@ -954,6 +957,9 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     add("The macro is specified, and signed off, over these conditions:")
     add("")
     L.extend(table(["quantity", "range", "note"], [
+        ["process", ", ".join(d["process"] for d in cdefs.values()),
+         "the corners below; the skewed corners (fs, sf) are not covered, and at fs, 1.98 V, "
+         "125 °C the loop does not lock"],
         ["supply vdd", f"{lim(min(vdds))} … {lim(max(vdds))} V", "the corners' supplies"],
         ["temperature", f"{lim(min(temps))} … {lim(max(temps))} °C",
          "the corners' temperatures; the VCO rows also run " +
@@ -971,6 +977,13 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
                    [[c, d["process"], f"{lim(d['vdd'])} V", f"{lim(d['temp'])} °C",
                      f"{d.get('res', 'nom')} / {d.get('cap', 'nom')}"] for c, d in cdefs.items()]))
     add("")
+    add("Every simulated figure in this datasheet is at these three corners (the VCO's also at "
+        + ", ".join(f"{lim(t)}" for t in dr.VCO_TEMPS) + " °C at each corner); at other "
+        "crossings of supply and temperature some are worse: at fast process with low resistors "
+        "and capacitors, "
+        "1.62 V and −40 °C the loop margin of the highest pump codes, code 0 first, falls below "
+        "50° (Section 6.5 gives the margins at the three corners).")
+    add("")
 
     # 4
     add("## 4. Results")
@@ -986,8 +999,9 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     add("Sources: *extracted*: every block of the bench is simulated from its extracted netlist "
         "(Magic, capacitance only); *model*: a figure of the loop's linear model "
         "(loop_phase_margin and loop_pm_modes, from the loop bench's block runs on the extracted "
-        "leaves) or of the real-number model; *logic* and *flow*: the divider's RTL bench and its "
-        "OpenROAD flow.")
+        "leaves) or of the real-number model (reference_spur: the pump's net charge per cycle, its "
+        "mismatch and its leakage, not the shape of its current; Section 6.6); *logic* and *flow*: "
+        "the divider's RTL bench and its OpenROAD flow.")
     add("")
     if opened:
         add("Open items, each with the first sentence of its reason on the open list "
@@ -1201,12 +1215,17 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     sp = {w: val for w, val, _ in run.values.get("reference_spur", [])}
     add(f"*Figure {fig_no['spur']}. Output spectrum relative to the carrier on the real-number "
         f"model at each corner (the row: {rowmap['reference_spur'].get('about', '')}). "
+        "The model leaves out the shape of the pump's current. "
         f"{run.caption('bench spur')} (spectrum.csv).*")
     add("")
     if sp:
         add("The reference_spur row at the reference offset: " + ", ".join(
             f"{qty(sp[c], 'dBc', 3)} at {c}" for c in corners if c in sp)
-            + f" (limit ≤ {lim(rowmap['reference_spur']['max'])} dBc).")
+            + f" (limit ≤ {lim(rowmap['reference_spur']['max'])} dBc). These are the row's model "
+            "figures: the model carries the pump's net charge per cycle, its mismatch and its "
+            "leakage, not the shape of the pump's current inside the reset pulse (charge "
+            "injection, the skew of the up and down currents). That shape gives a higher spur on "
+            "the transistors, which is not characterised (review B-2, open).")
         add("")
 
     add("### 6.7 Layout")

@@ -52,7 +52,7 @@ load capacitor left out of the drawn VCO (vco:lvs).
 | opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 60.0° (tt 68.6, ss 75.6) | ff_1v98_125 | met (extracted) |
 | follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° (tt 86.5, ss 87.2) | ff_1v98_125 | met (extracted) |
 | loop_phase_margin, code 4 | ≥ 50° | 56.9° (tt 57.9, ss 61.1) | ff_1v98_125 | met (every leaf extracted) |
-| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −88.7 dBc (tt −94.9, ff −89.6) | ss_1v62_m40 | met (model, every leaf extracted) |
+| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −88.7 dBc (tt −94.9, ff −89.6) | ss_1v62_m40 | met (the row's model figure: net charge, mismatch and leakage, every leaf extracted; the pump's current shape, which the model leaves out, gives a higher spur on the transistors, not characterised) |
 | power, locked, tt | ≤ 4.5 mW | 1.387 mW | tt_1v80_27 | met (every leaf extracted) |
 | model_agreement, lock time | ≤ 20 % | 3.40 % (tt 0.97, ff 0.00) | ss_1v62_m40 | met (model against transistors) |
 | divider_bench (Verilator, 4000 periods) | 0 failures | 0 | — | met (RTL) |
@@ -91,7 +91,10 @@ R1 follows the pump code in four levels (19.2, 10.7, 8.2 and 6.1 kΩ at tt for c
 6, 7, 0), switched at its grounded end (docs/design-notes.md, "Loop filter following the code"). The
 loop bench takes the filter's impedance and the pump current at every code: the lowest margin over
 the eight codes at N = 6 and N = 4…8 at their recommended codes (3, 3, 4, 4, 3) is 52.3 / 56.8 /
-52.2° at tt / ss / ff, at code 0, and every code at every ratio keeps at least 50° (docs/modes.md).
+52.2° at tt / ss / ff, at code 0. These margins, and every pair's in docs/modes.md (down to 49.9°
+at code 6, N = 8, ff_1v98_125, outside the row's set), are at the three signoff corners only; at fast
+process with low resistors and capacitors, 1.62 V and −40 °C the highest codes, code 0 first, fall
+below 50°.
 `make modes` and `make relock` run the lock bench on the extracted macro at the other ratios and
 codes and after disturbances while locked; their results, failures included, are in docs/modes.md:
 every ratio locks at its recommended code at every corner, but at code 3 N = 4, 5 and 8 take
@@ -147,7 +150,11 @@ the leakage), then runs the transistors, then the model from the same start thro
 detector: model_lock_time_us and model_error_pct. The `spur` bench does the same block runs with
 the leakage at 125 °C, starts the model locked, and takes the spectrum of its output over 200
 locked reference cycles (heipl/spur.py, tested on clocks with known sidebands): `make spur
-CORNER=...`. The mechanism and its limits are in docs/design-notes.md, "Real-number model".
+CORNER=...`. Its figures are the row's model figures: the pump's net charge per cycle, its mismatch
+and its leakage. The model leaves out the shape of the pump's current inside the reset pulse (charge
+injection, the skew of the up and down currents), which gives a higher spur on the transistors; that
+spur is not characterised (review B-2, open). The mechanism and its limits are in
+docs/design-notes.md, "Real-number model".
 
 ### The divider
 
@@ -160,7 +167,10 @@ period of 4000, N changed at random terminal counts, out-of-range pins), rtl/div
 heipl/dividerflow.py with flow/divider/ (the kit's stock ORFS flow at 330 and 500 MHz, then the
 timing of each routed layout over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate,
 and the power at 300 MHz). The token is not self-starting: only a reset (en low) restores a legal
-state after an upset.
+state after an upset. So at power-up en must be held low while vdd rises and until vdd and ibias
+have settled; the lock times count from en rising after that (the lock bench starts from the DC
+operating point with en low; the settling time is not characterised). With en raised together with
+the supply, the macro locks later than 3 µs.
 
 ## Two commands
 

@@ -505,6 +505,8 @@ as an impulse, DR-9), plus the leakage's pulse (0.11 nA at 125 °C: about −100
 pump delivers its net charge as a constant current, while the transistor pump's current has a
 shape; the shape's share of one cycle's 50 MHz component at tt (pfdq current saved, |∫ i e^(−jωt)|
 0.554 fC against a net 0.546 fC) is about 0.09 fC, which by the review's scaling is near −80 dBc.
+That is an estimate from the pfdq deck at zero phase error, not a run of the locked loop's current;
+the spur on the transistors is not characterised (review B-2, open).
 
 ## Divider through the stock flow (flow/divider/, heipl/dividerflow.py)
 
@@ -727,7 +729,8 @@ a switch across a segment of R1 on vctrl's side would be off at ss.
   above 1/(2π R1 C) ≈ 84 MHz at code 4, and at the 3 MHz crossover it already takes about 2° off
   Z's phase (−18.3 → −20.3° at tt, code 4, by hand from the extracted values), nearly all of
   which the margin loses. The model's three-element fit reads it as a larger C2 (1.02 against
-  0.75 pF at tt). Lock 2.07 / 2.35 / 1.73 µs; the reference spur −94.9 / −88.7 / −89.6 dBc.
+  0.75 pF at tt). Lock 2.07 / 2.35 / 1.73 µs; the reference spur on the model −94.9 / −88.7 /
+  −89.6 dBc.
 - **The fault** C2 five times too large (2.5 pF) takes code 4 to 44.99–47.93° over the corners (the drawn
   filter redrawn from the patched schematic, `build = "make gds"`) and fails loop_phase_margin.
 
@@ -746,9 +749,10 @@ also gives every code and ratio's margin from the loop bench of the CI run of 11
   which starts at 6–13 ns (the acquisition ends after cycle slips) and decays with 0.2–0.4 µs
   time constants, the zero's R1·C1 at the {2, 3} level (10.7 kΩ at tt), to the 100 ps window:
   1.4–1.9 µs after acquisition. The recommended codes come from the plan's margin argument (review
-  BR-2); with R1 set for margin every code keeps at least 50° at N = 4, 5 and 7, and code 4 keeps
-  57.1 / 57.9 / 54.1° at N = 4, 5, 8 (docs/modes.md), so the 3 µs lock at those ratios is one code
-  up. The plan's recommended codes are left as they stand (a point for its next review).
+  BR-2); with R1 set for margin every code keeps at least 50° at N = 4, 5 and 7 at the three signoff
+  corners, and code 4 keeps 57.1 / 57.9 / 54.1° at N = 4, 5, 8 (docs/modes.md), so the 3 µs lock
+  at those ratios is one code up. The plan's recommended codes are left as they stand (a point for
+  its next review).
 - **The static phase offset grows as the code falls:** 17.3 ps at code 4, 28.7 at code 3 and
   47.4 ps at code 2 (tt); at ss, N = 4 and code 3, 50 ps. The pump's fixed net charge per cycle
   at zero phase is divided by a smaller current.

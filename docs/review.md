@@ -3,8 +3,8 @@
 For each finding of the design review of the plan (HEIPL design review, DR-1 to DR-11), each
 case of the second review of the plan, each finding of the review of the first landing (R-1 to
 R-10), of the review of the revised plan (RR-1 to RR-4), of the review of the landing that built
-the specification (B-1 to B-10) and of the review of the plan beyond the specification (BR-1 to
-BR-6), the test or run that shows it and where it stands.
+the specification (B-1 to B-10), of the review of the plan beyond the specification (BR-1 to
+BR-6) and of the review of the documents (D-1), the test or run that shows it and where it stands.
 "Run" means a bench of signoff/heipl.toml in the CI run that the README's table comes from,
 unless another command is named.
 
@@ -66,7 +66,7 @@ design as built, and each that held for the plan is entered here in short.
 |---|---|---|---|
 | B-1 | the divider is not self-starting | the logic bench clears and doubles the token while locked | open: with the lock output (architecture, step 7) |
 | B-2 | the spur figure omits the pump's current shape | `spur` driven by the pump's current over one locked cycle | open: architecture, step 7 |
-| B-3 | the loop margin was below 50° at every code but 4 | `loop` prints the worst margin over the codes and ratios (pm_modes_deg, project row `loop_pm_modes` ≥ 50°) | fixed: R1 follows the code (BR-1, BR-2); in the CI run of 11c30fe loop_pm_modes is 52.3 / 56.8 / 52.2° at tt / ss / ff (code 0 the lowest at every corner) and code 4 57.9 / 61.1 / 56.9°, against 38.6° at code 1, ff and 44.7° at code 0, tt before; every code at every ratio keeps at least 50° (docs/modes.md) |
+| B-3 | the loop margin was below 50° at every code but 4 | `loop` prints the worst margin over the codes and ratios (pm_modes_deg, project row `loop_pm_modes` ≥ 50°) | fixed: R1 follows the code (BR-1, BR-2); in the CI run of 11c30fe loop_pm_modes is 52.3 / 56.8 / 52.2° at tt / ss / ff (code 0 the lowest at every corner) and code 4 57.9 / 61.1 / 56.9°, against 38.6° at code 1, ff and 44.7° at code 0, tt before; these margins and every pair's in docs/modes.md are at the three signoff corners only (at fast process, 1.62 V and −40 °C the highest codes fall below 50°) |
 | B-4 | project files spoke of sessions and people rather than runs | reading | fixed in the design notes, the open list, the review table and benches/pfd.sp (runs named by commit and command); docs/datasheet.md regenerated from the CI run of 11c30fe |
 | B-5 | `make lock` ran the schematic pump | a run of `make lock` | fixed: `make lock CORNER=C N=K` is `signoff sim -D n=K signoff/heipl.toml lock`, every drawn leaf extracted, its progress shown and its verdict last (in the README's run the same bench gave 1.89 / 2.09 / 1.51 µs) |
 | B-6 | the schematics carried no estimated wire loads | netlists | fixed: every leaf (cp, vco, pfd, bias, lpf) drawn and extracted in every bench of heipl.toml; circuits/heipl.spice carries the top-level wires' estimates (`cw_*`), and the pfd, pfd_cp and model-parameter decks carry the 10 fF a line between the PFD and the pump |
@@ -85,3 +85,9 @@ design as built, and each that held for the plan is entered here in short.
 | BR-4 | the CI budgets did not hold | `.ci/run` pinned to two cores | run: the CI run of 11c30fe pinned to two cores took 2323 s (39 minutes, budget 80) with every leaf drawn, the leaves' configurations beside heipl.toml; on all eight cores, nothing beside it, a clean clone of 7ae2efa (the same circuits and benches) took 918 s (15 minutes, 4,790 CPU-seconds; budget 45), the same values |
 | BR-5 | the lock output would stay high when fb stops | logic bench: token cleared and reference stopped while locked | open: the lock output (architecture, step 7) |
 | BR-6 | the logic's power budget | `divider_flow` power | open: the modulator's clock gate comes with fractional-N (step 8); the divider alone draws 0.298 mW at 300 MHz (CI run of 11c30fe) |
+
+## Review of the documents
+
+| id | finding | test or run that shows it | where it stands |
+|---|---|---|---|
+| D-1 | docs overstated power-up enable, spur scope, margins over codes, corners covered | the review's runs (supply ramp, fs, fast at 1.62 V, −40 °C) | fixed: en low at power-up, spur a model figure, margins at three corners, process row |

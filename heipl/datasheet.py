@@ -67,7 +67,7 @@ PINS = {
            "holds the PFD and the divider in reset and stops the ring. Hold en low while vdd rises "
            "and until vdd and ibias have settled: only en low sets the divider's token. The lock "
            "time counts from en rising after that (the settling time is not characterised); with "
-           "en raised together with the supply, the macro locks later than 3 µs"),
+           "en raised together with the supply, the macro locks later than 3 µs (review D-1)"),
     "n[3:0]": ("input", "static CMOS", "divide ratio N = {n_min} … {n_max} (clk_out = N × ref); "
                "n < {n_min} acts as {n_min}, n > {n_max} as {n_max}; sampled at the divider's "
                "terminal count, so it may change every output cycle without a glitch"),
@@ -959,7 +959,7 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     L.extend(table(["quantity", "range", "note"], [
         ["process", ", ".join(d["process"] for d in cdefs.values()),
          "the corners below; the skewed corners (fs, sf) are not covered, and at fs, 1.98 V, "
-         "125 °C the loop does not lock"],
+         "125 °C the loop does not lock (review D-1)"],
         ["supply vdd", f"{lim(min(vdds))} … {lim(max(vdds))} V", "the corners' supplies"],
         ["temperature", f"{lim(min(temps))} … {lim(max(temps))} °C",
          "the corners' temperatures; the VCO rows also run " +
@@ -977,12 +977,11 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
                    [[c, d["process"], f"{lim(d['vdd'])} V", f"{lim(d['temp'])} °C",
                      f"{d.get('res', 'nom')} / {d.get('cap', 'nom')}"] for c, d in cdefs.items()]))
     add("")
-    add("Every simulated figure in this datasheet is at these three corners (the VCO's also at "
-        + ", ".join(f"{lim(t)}" for t in dr.VCO_TEMPS) + " °C at each corner); at other "
-        "crossings of supply and temperature some are worse: at fast process with low resistors "
-        "and capacitors, "
-        "1.62 V and −40 °C the loop margin of the highest pump codes, code 0 first, falls below "
-        "50° (Section 6.5 gives the margins at the three corners).")
+    add("Every simulated figure in this datasheet is at these three corners (the VCO's at their "
+        "three temperatures, above); at other crossings of supply and temperature some are worse: "
+        "at fast process with low resistors and capacitors, 1.62 V and −40 °C the loop margin of "
+        "the highest pump codes, code 0 first, falls below 50° (review D-1; Section 6.5 gives the "
+        "margins at the three corners).")
     add("")
 
     # 4
@@ -1215,7 +1214,6 @@ def document(run: Run, rows, pending, corners, cdefs, rowmap, images, v) -> str:
     sp = {w: val for w, val, _ in run.values.get("reference_spur", [])}
     add(f"*Figure {fig_no['spur']}. Output spectrum relative to the carrier on the real-number "
         f"model at each corner (the row: {rowmap['reference_spur'].get('about', '')}). "
-        "The model leaves out the shape of the pump's current. "
         f"{run.caption('bench spur')} (spectrum.csv).*")
     add("")
     if sp:

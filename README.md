@@ -52,7 +52,7 @@ load capacitor left out of the drawn VCO (vco:lvs).
 | opamp_phase_margin, codes 1/4/0, window | ≥ 55° | 60.0° (tt 68.6, ss 75.6) | ff_1v98_125 | met (extracted) |
 | follower_phase_margin, codes 1/4/0, window | ≥ 55° | 85.8° (tt 86.5, ss 87.2) | ff_1v98_125 | met (extracted) |
 | loop_phase_margin, code 4 | ≥ 50° | 56.9° (tt 57.9, ss 61.1) | ff_1v98_125 | met (every leaf extracted) |
-| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −88.7 dBc (tt −94.9, ff −89.6) | ss_1v62_m40 | met (the row's model figure: net charge, mismatch and leakage, every leaf extracted; the pump's current shape, which the model leaves out, gives a higher spur on the transistors, not characterised) |
+| reference_spur, 50 MHz offset, leakage at 125 °C | ≤ −60 dBc | −88.7 dBc (tt −94.9, ff −89.6) | ss_1v62_m40 | met (the row's model figure, every leaf extracted; the pump's current shape is left out: "The real-number model and the reference spur") |
 | power, locked, tt | ≤ 4.5 mW | 1.387 mW | tt_1v80_27 | met (every leaf extracted) |
 | model_agreement, lock time | ≤ 20 % | 3.40 % (tt 0.97, ff 0.00) | ss_1v62_m40 | met (model against transistors) |
 | divider_bench (Verilator, 4000 periods) | 0 failures | 0 | — | met (RTL) |
@@ -94,7 +94,7 @@ the eight codes at N = 6 and N = 4…8 at their recommended codes (3, 3, 4, 4, 3
 52.2° at tt / ss / ff, at code 0. These margins, and every pair's in docs/modes.md (down to 49.9°
 at code 6, N = 8, ff_1v98_125, outside the row's set), are at the three signoff corners only; at fast
 process with low resistors and capacitors, 1.62 V and −40 °C the highest codes, code 0 first, fall
-below 50°.
+below 50° (review D-1).
 `make modes` and `make relock` run the lock bench on the extracted macro at the other ratios and
 codes and after disturbances while locked; their results, failures included, are in docs/modes.md:
 every ratio locks at its recommended code at every corner, but at code 3 N = 4, 5 and 8 take
@@ -170,7 +170,7 @@ and the power at 300 MHz). The token is not self-starting: only a reset (en low)
 state after an upset. So at power-up en must be held low while vdd rises and until vdd and ibias
 have settled; the lock times count from en rising after that (the lock bench starts from the DC
 operating point with en low; the settling time is not characterised). With en raised together with
-the supply, the macro locks later than 3 µs.
+the supply, the macro locks later than 3 µs (review D-1).
 
 ## Two commands
 

@@ -28,7 +28,7 @@ The top cell `heipl` has these ports (buses MSB first); control pins are static 
 | `vss` | ground | 0 V | ground |
 | `ibias` | current input | 10 µA sourced into the pin | bias reference; the pump unit and the V2I offset are mirrored from it |
 | `ref` | input | CMOS, vss to vdd | reference clock, 37.5 … 75 MHz; rising edges are compared |
-| `en` | input | static CMOS | high runs the macro; low discharges vctrl and the filter, holds the PFD and the divider in reset and stops the ring. Hold en low while vdd rises and until vdd and ibias have settled: only en low sets the divider's token. The lock time counts from en rising after that (the settling time is not characterised); with en raised together with the supply, the macro locks later than 3 µs |
+| `en` | input | static CMOS | high runs the macro; low discharges vctrl and the filter, holds the PFD and the divider in reset and stops the ring. Hold en low while vdd rises and until vdd and ibias have settled: only en low sets the divider's token. The lock time counts from en rising after that (the settling time is not characterised); with en raised together with the supply, the macro locks later than 3 µs (review D-1) |
 | `n[3:0]` | input | static CMOS | divide ratio N = 4 … 8 (clk_out = N × ref); n < 4 acts as 4, n > 8 as 8; sampled at the divider's terminal count, so it may change every output cycle without a glitch |
 | `icp[2:0]` | input | static CMOS | pump current: code k = 10 µA × k for k = 1 … 7, code 0 = 80 µA; code 4 = 40 µA is the loop's design point; the filter's R1 follows the code in four steps |
 | `clk_out` | output | CMOS, rail to rail | 300 MHz output clock; drives 200 fF |
@@ -46,7 +46,7 @@ The macro is specified, and signed off, over these conditions:
 
 | quantity | range | note |
 |---|---|---|
-| process | tt, ss, ff | the corners below; the skewed corners (fs, sf) are not covered, and at fs, 1.98 V, 125 °C the loop does not lock |
+| process | tt, ss, ff | the corners below; the skewed corners (fs, sf) are not covered, and at fs, 1.98 V, 125 °C the loop does not lock (review D-1) |
 | supply vdd | 1.62 … 1.98 V | the corners' supplies |
 | temperature | −40 … 125 °C | the corners' temperatures; the VCO rows also run −40, 27, 125 °C at every corner |
 | reference | 37.5 … 75 MHz | N = 4 … 8; main case 50 MHz, N = 6 |
@@ -62,7 +62,7 @@ The signoff run simulates three corners:
 | ss_1v62_m40 | ss | 1.62 V | −40 °C | high / high |
 | ff_1v98_125 | ff | 1.98 V | 125 °C | low / low |
 
-Every simulated figure in this datasheet is at these three corners (the VCO's also at −40, 27, 125 °C at each corner); at other crossings of supply and temperature some are worse: at fast process with low resistors and capacitors, 1.62 V and −40 °C the loop margin of the highest pump codes, code 0 first, falls below 50° (Section 6.5 gives the margins at the three corners).
+Every simulated figure in this datasheet is at these three corners (the VCO's at their three temperatures, above); at other crossings of supply and temperature some are worse: at fast process with low resistors and capacitors, 1.62 V and −40 °C the loop margin of the highest pump codes, code 0 first, falls below 50° (review D-1; Section 6.5 gives the margins at the three corners).
 
 ## 4. Results
 
@@ -211,7 +211,7 @@ Code 1 cannot lock within the specification's 3 µs: from enable its 9.92–10.1
 
 ![spur spectrum](datasheet-spur.png)
 
-*Figure 6. Output spectrum relative to the carrier on the real-number model at each corner (the row: at the 50 MHz offset, on the model, with the extracted pump's mismatch and its leakage at 125 C). The model leaves out the shape of the pump's current. signoff run of signoff/heipl.toml (2026-12-21 07:19 UTC), bench spur (spectrum.csv).*
+*Figure 6. Output spectrum relative to the carrier on the real-number model at each corner (the row: at the 50 MHz offset, on the model, with the extracted pump's mismatch and its leakage at 125 C). signoff run of signoff/heipl.toml (2026-12-21 07:19 UTC), bench spur (spectrum.csv).*
 
 The reference_spur row at the reference offset: −94.9 dBc at tt_1v80_27, −88.7 dBc at ss_1v62_m40, −89.6 dBc at ff_1v98_125 (limit ≤ −60 dBc). These are the row's model figures: the model carries the pump's net charge per cycle, its mismatch and its leakage, not the shape of the pump's current inside the reset pulse (charge injection, the skew of the up and down currents). That shape gives a higher spur on the transistors, which is not characterised (review B-2, open).
 

@@ -332,7 +332,13 @@ def merged(cell, layer, boxes, grow):
     if not boxes:
         return
     polys = [gdstk.rectangle((a - grow, b - grow), (e + grow, f + grow)) for (a, b, e, f) in boxes]
-    out = gdstk.offset(gdstk.offset(polys, 0.2, join="miter"), -0.2, join="miter")
+    # the shrink back is the complement grown: gdstk joins a hole to its outline by a zero-width cut,
+    # which a negative offset would open into a 0.4 um slot through a ring's implant
+    m = grow + 1.0
+    frame = gdstk.rectangle((min(b[0] for b in boxes) - m, min(b[1] for b in boxes) - m),
+                            (max(b[2] for b in boxes) + m, max(b[3] for b in boxes) + m))
+    gaps = gdstk.boolean(frame, gdstk.offset(polys, 0.2, join="miter"), "not")
+    out = gdstk.boolean(frame, gdstk.offset(gaps, 0.2, join="miter"), "not")
     lay, dt = LAYER[layer]
     for p in out:
         cell.add(gdstk.Polygon([(snap(a), snap(b)) for a, b in p.points], layer=lay, datatype=dt))

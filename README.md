@@ -135,7 +135,9 @@ about the enable inverter, so that up and dn see the same wiring (5.07 / 5.07 fF
 and its two copies common-centroid in three rows of two fingers; the filter's sixteen C1 units as
 identical tiles in a 4 × 4 array, their bottom plates one sheet on R1's node. What each drawing
 moved and how each row was mended is in docs/design-notes.md. `make layout` draws every leaf and
-runs signoff's DRC, LVS and extraction on each; `make layout-plot` redraws the pictures.
+runs signoff's DRC, LVS and extraction on each; `make layout-plot` redraws the pictures. The kit's
+KLayout deck does not check that diffusion and tap lie under nsdm or psdm (n/psdm.9); pytest's
+tests/test_layout.py does, on every leaf as drawn, with a planted fault.
 
 ### The real-number model and the reference spur
 

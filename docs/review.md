@@ -4,7 +4,8 @@ For each finding of the design review of the plan (HEIPL design review, DR-1 to 
 case of the second review of the plan, each finding of the review of the first landing (R-1 to
 R-10), of the review of the revised plan (RR-1 to RR-4), of the review of the landing that built
 the specification (B-1 to B-10), of the review of the plan beyond the specification (BR-1 to
-BR-6) and of the review of the documents (D-1), the test or run that shows it and where it stands.
+BR-6), of the review of the documents (D-1) and of the layout check (L-1), the test or run that
+shows it and where it stands.
 "Run" means a bench of signoff/heipl.toml in the CI run that the README's table comes from,
 unless another command is named.
 
@@ -91,3 +92,9 @@ design as built, and each that held for the plan is entered here in short.
 | id | finding | test or run that shows it | where it stands |
 |---|---|---|---|
 | D-1 | docs overstated power-up enable, spur scope, margins over codes, corners covered | the review's runs (supply ramp, fs, fast at 1.62 V, −40 °C) | fixed: en low at power-up, spur a model figure, margins at three corners, process row |
+
+## Layout check
+
+| id | finding | test or run that shows it | where it stands |
+|---|---|---|---|
+| L-1 | tap outside nsdm and psdm (n/psdm.9): 32 places in bias, cp, lpf, vco | pytest tests/test_layout.py, every leaf's GDS, planted implant_slot.patch | fixed: no place left in any leaf |

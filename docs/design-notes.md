@@ -922,13 +922,10 @@ experiments only, in a scratch folder.
 
 ## Implant over the tap rings (layout/devices.py)
 
-- **Tap outside both implants** (n/psdm.9: diffusion and tap lie under nsdm or psdm; the kit's
-  KLayout deck has no such rule, and signoff's DRC passed): 32 pieces of tap, 0.41 × 0.40 µm each,
-  on the left and inner strips of the tap rings of bias (3), cp (21), lpf (3) and vco (5); the PFD
-  had none. Cause: merged() closed the gaps between implant boxes by growing them 0.2 µm and
-  shrinking them 0.2 µm; gdstk gives a ring as one polygon whose hole is joined to its outline by a
-  zero-width cut, and the shrink opened the cut into a 0.4 µm slot through the ring's implant. Fix:
-  the shrink is the complement grown. The new implants differ from the old only by the 32 slots
-  filled, and the five leaves' extracted netlists are the same byte for byte (`signoff run
-  signoff/NAME.toml --only drc,lvs,pex` on both drawings: drc, lvs and pex pass). Test:
-  tests/test_layout.py on every leaf's GDS, with the planted tests/faults/implant_slot.patch.
+- **Every tap under its implant** (n/psdm.9: diffusion and tap lie under nsdm or psdm; the kit's
+  KLayout deck has no such rule). merged() closes the gaps between implant boxes by growing them
+  0.2 µm and shrinking them back as the complement grown. Cause of the failure this avoids: gdstk
+  gives a tap ring as one polygon whose hole is joined to its outline by a zero-width cut, and a
+  negative offset opens the cut into a 0.4 µm slot through the ring's implant, with bare tap under
+  it. tests/test_layout.py checks every leaf's GDS, with the planted
+  tests/faults/implant_slot.patch.

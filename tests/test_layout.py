@@ -13,8 +13,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from heipl.datasheet import LEAVES
+
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "cp", "lpf", "pfd", "vco"]
 DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 
 
